@@ -109,18 +109,30 @@ xsc1fpw1 lc1fp wp    PH1D PH1DB VDD VSS swt
 xsc1fpw2 lc1fp wp    PH1D PH1DB VDD VSS swt
 xsc1fpm1 lc1fp VCM   PH2D PH2DB VDD VSS swt
 xsc1fpm2 lc1fp VCM   PH2D PH2DB VDD VSS swt
+xsc1fpm3 lc1fp VCM   PH2D PH2DB VDD VSS swt
+xsc1fpm4 lc1fp VCM   PH2D PH2DB VDD VSS swt
+xsc1fpm5 lc1fp VCM   PH2D PH2DB VDD VSS swt
+xsc1fpm6 lc1fp VCM   PH2D PH2DB VDD VSS swt
 xsc1fpc1 rc1fp VCMI  PH1  VSS swn
 xsc1fpc2 rc1fp VCMI  PH1  VSS swn
 xsc1fpg1 rc1fp g1b   PH2  VSS swn
 xsc1fpg2 rc1fp g1b   PH2  VSS swn
+xsc1fpg3 rc1fp g1b   PH2  VSS swn
+xsc1fpg4 rc1fp g1b   PH2  VSS swn
 xsc1fnw1 lc1fn wn    PH1D PH1DB VDD VSS swt
 xsc1fnw2 lc1fn wn    PH1D PH1DB VDD VSS swt
 xsc1fnm1 lc1fn VCM   PH2D PH2DB VDD VSS swt
 xsc1fnm2 lc1fn VCM   PH2D PH2DB VDD VSS swt
+xsc1fnm3 lc1fn VCM   PH2D PH2DB VDD VSS swt
+xsc1fnm4 lc1fn VCM   PH2D PH2DB VDD VSS swt
+xsc1fnm5 lc1fn VCM   PH2D PH2DB VDD VSS swt
+xsc1fnm6 lc1fn VCM   PH2D PH2DB VDD VSS swt
 xsc1fnc1 rc1fn VCMI  PH1  VSS swn
 xsc1fnc2 rc1fn VCMI  PH1  VSS swn
 xsc1fng1 rc1fn g1a   PH2  VSS swn
 xsc1fng2 rc1fn g1a   PH2  VSS swn
+xsc1fng3 rc1fn g1a   PH2  VSS swn
+xsc1fng4 rc1fn g1a   PH2  VSS swn
 
 * ---------------------------------------------------------------- C1 bank, switched half, 10 units per side
 * Off (RANGE low), its plates rest on VCM and VCMI, so its switch parasitics
@@ -150,18 +162,30 @@ xsc1spw1 lc1sp wp    gw   gwn VDD VSS swt
 xsc1spw2 lc1sp wp    gw   gwn VDD VSS swt
 xsc1spm1 lc1sp VCM   gl   glb VDD VSS swt
 xsc1spm2 lc1sp VCM   gl   glb VDD VSS swt
+xsc1spm3 lc1sp VCM   gl   glb VDD VSS swt
+xsc1spm4 lc1sp VCM   gl   glb VDD VSS swt
+xsc1spm5 lc1sp VCM   gl   glb VDD VSS swt
+xsc1spm6 lc1sp VCM   gl   glb VDD VSS swt
 xsc1spc1 rc1sp VCMI  grv  VSS swn
 xsc1spc2 rc1sp VCMI  grv  VSS swn
 xsc1spg1 rc1sp g1b   ggv  VSS swn
 xsc1spg2 rc1sp g1b   ggv  VSS swn
+xsc1spg3 rc1sp g1b   ggv  VSS swn
+xsc1spg4 rc1sp g1b   ggv  VSS swn
 xsc1snw1 lc1sn wn    gw   gwn VDD VSS swt
 xsc1snw2 lc1sn wn    gw   gwn VDD VSS swt
 xsc1snm1 lc1sn VCM   gl   glb VDD VSS swt
 xsc1snm2 lc1sn VCM   gl   glb VDD VSS swt
+xsc1snm3 lc1sn VCM   gl   glb VDD VSS swt
+xsc1snm4 lc1sn VCM   gl   glb VDD VSS swt
+xsc1snm5 lc1sn VCM   gl   glb VDD VSS swt
+xsc1snm6 lc1sn VCM   gl   glb VDD VSS swt
 xsc1snc1 rc1sn VCMI  grv  VSS swn
 xsc1snc2 rc1sn VCMI  grv  VSS swn
 xsc1sng1 rc1sn g1a   ggv  VSS swn
 xsc1sng2 rc1sn g1a   ggv  VSS swn
+xsc1sng3 rc1sn g1a   ggv  VSS swn
+xsc1sng4 rc1sn g1a   ggv  VSS swn
 
 * ================================================================ OTA2, INT2
 xota2   g2b g2a wp wn VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS ota
