@@ -11,19 +11,13 @@ NETDIR    := build/netlist
 LEAF_CELLS  := ota bias clkgen strongarm srlatch swn swp swt inv nand2 nand3 nor2
 BENCH_CELLS := ota_cmbreak
 NETLISTS    := $(LEAF_CELLS:%=$(NETDIR)/%.spice) $(BENCH_CELLS:%=$(NETDIR)/%.spice)
-GENERATORS  := gates clkgen comparator ota_bias
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LIMITS          := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all schematics netlists sim test test-measure signoff pending ron quantizer valid step clean
+.PHONY: all netlists sim test test-measure signoff pending ron quantizer valid step clean
 
 all: netlists
-
-# ---------------------------------------------------------------- schematics
-# the leaf schematics are written by xschem/gen, and committed
-schematics:
-	for g in $(GENERATORS); do python3 xschem/gen/$$g.py || exit 1; done
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)

@@ -69,9 +69,8 @@ make test    # measurement tests, then signoff run on every configuration, then 
 
 `make sim` and `make test` build the netlists from the xschem schematics
 first. The project needs these tools on PATH: ngspice 45, xschem, Icarus
-Verilog, tclsh 8.6 with tcllib, GNU make, Python 3 (for `make schematics`,
-which rewrites the leaf schematics from xschem/gen), and `signoff`, the
-project's sign-off command. The last line of `signoff run` is its verdict, and only
+Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`, the project's
+sign-off command. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`.
 
@@ -79,7 +78,7 @@ stands in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf-cell schematics, written by the generators in xschem/gen |
+| xschem/ | leaf-cell schematics |
 | spice/ | resonator, adder, quantizer and the venbpsd top level |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | model/ | real-number SystemVerilog model of the loop |
