@@ -21,4 +21,17 @@ xvp     DN    Y     VP    VDD   VSS         nand2
 xvn     DP    YB    VN    VDD   VSS         nand2
 xvalid  VP    VN    VALID VDD   VSS         nand2
 
+* ================================================================ wire-load estimates
+cwsp    SP    VSS   3f
+cwsn    SN    VSS   3f
+cwq     Q     VSS   3f
+cwqb    QB    VSS   3f
+cwdp    DP    VSS   2f
+cwdn    DN    VSS   2f
+cwvp    VP    VSS   2f
+cwvn    VN    VSS   2f
+cwy     Y     VSS   20f
+cwyb    YB    VSS   20f
+cwvalid VALID VSS   20f
+
 .ends quantizer
