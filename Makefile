@@ -14,8 +14,10 @@ NETLISTS    := $(LEAF_CELLS:%=$(NETDIR)/%.spice) $(BENCH_CELLS:%=$(NETDIR)/%.spi
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LIMITS          := $(wildcard signoff/*.limits.toml)
+CROSSINGS       := benches/crossings.toml
+JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists sim test test-measure signoff pending ron quantizer valid step clean
+.PHONY: all netlists sim test test-measure signoff pending ron quantizer valid step crossings mismatch clean
 
 all: netlists
 
@@ -63,10 +65,8 @@ ron: $(NETDIR)/swn.spice $(NETDIR)/swp.spice $(NETDIR)/swt.spice
 	@grep -H '^ron_' build/ron/*.log
 
 # quantizer decisions at ss_cold, 1 V and 10 mV, both signs and both previous states
-quantizer: $(addprefix $(NETDIR)/,inv.spice nand2.spice srlatch.spice strongarm.spice clkgen.spice) spice/quantizer.spice
-	@mkdir -p build/quantizer
-	ngspice -b benches/quantizer_tran.sp > build/quantizer/ss_cold.log
-	@grep -E '^[a-z_0-9]+ = ' build/quantizer/ss_cold.log
+quantizer: netlists
+	signoff sim $(CROSSINGS) quantizer --corner ss_cold --out build/quantizer
 
 # VALID gating the DAC and the adder reset, quantizer with adder and resonator
 valid: netlists
@@ -79,6 +79,23 @@ step: netlists
 	@mkdir -p build/step
 	ngspice -b benches/ota_step.sp > build/step/ff_hot.log
 	@grep -E '^(step |overshoot_pct)' build/step/ff_hot.log
+
+# shortest bench of every block at the crossing corners, recorded in the datasheet
+CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold_high,tt_rc_high,tt_rc_low
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in ota settle ring quantizer startup; do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
+	done
+
+# 200 mismatch samples of the ring bench for each range at tt, recorded in the datasheet
+mismatch: netlists
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) ring --corner tt --samples 200 -j $(JOBS) --out build/mismatch/ring \
+	  | tee build/mismatch/ring.log
+	tclsh benches/spread.tcl build/mismatch/ring/spec/values.csv | tee build/mismatch/spread.txt
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ rrst    rsts  rst_n 50
 xdut    vdd 0 inp inn vrefp vrefn vcm ibias clk range rst_n dout venbpsd
 cdout   dout  0 100f
 
-.save v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout)
+.save v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
 
 .options reltol=1e-3
@@ -57,7 +57,7 @@ meas tran pavg avg psrc from=$&tfrom to=$&tto
 let power_mw = pavg*1000
 echo "power_mw = $&power_mw"
 
-linearize v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout)
-wrdata mod.txt v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout)
+linearize v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
+wrdata mod.txt v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
 .endc
 .end

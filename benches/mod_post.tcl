@@ -14,8 +14,8 @@ set cycles    320
 set record    256
 set bin       [expr {$range == 0 ? 43 : 64}]
 
-lassign [measure::read_wrdata [file join $directory mod.txt] 6] \
-    names time ph2 inp inn x1p x1n dout
+lassign [measure::read_wrdata [file join $directory mod.txt] 8] \
+    names time ph2 inp inn x1p x1n dout wp wn
 
 # ---------------------------------------------------------------- samples
 # t(n) is the n-th end of PH2 after the reset is released
@@ -58,7 +58,20 @@ lassign [measure::notch_fit [lrange $x1 2 end] [lrange $u 2 end] [lrange $y 2 en
     frequency radius
 set notch_error [measure::error_pct $frequency [measure::centre $range]]
 
+# ---------------------------------------------------------------- state swing
+# peak differential state per side, from the release of the reset
+set x1_side {}
+set w_side {}
+foreach a $x1p b $x1n c $wp d $wn {
+    lappend x1_side [expr {($a - $b) / 2.0}]
+    lappend w_side [expr {($c - $d) / 2.0}]
+}
+set x1_peak [measure::peak_abs $time $x1_side $release]
+set w_peak  [measure::peak_abs $time $w_side $release]
+
 puts [format "tone %.3f dBFS circuit, %.3f dBFS ideal model, bin %d" $circuit_db $ideal_db $bin]
 puts [format "notch %.6f fs, pole radius %.5f" $frequency $radius]
 puts [format "tone_err_db = %.4f" $tone_error]
 puts [format "notch_err_pct = %.4f" $notch_error]
+puts [format "x1_side_v = %.4f" $x1_peak]
+puts [format "w_side_v = %.4f" $w_peak]

@@ -1,18 +1,9 @@
-quantizer decision delay, clkgen driven, ss_cold
+quantizer decision delay and kickback, clkgen driven
 * ---------------------------------------------------------------------------
 * quantizer_tran.sp: quantizer decision delay and kickback
 * ---------------------------------------------------------------------------
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param vdd=1.7
-
-.include build/netlist/inv.spice
-.include build/netlist/nand2.spice
-.include build/netlist/srlatch.spice
-.include build/netlist/strongarm.spice
-.include build/netlist/clkgen.spice
-.include spice/quantizer.spice
+.include $ROOT/spice/quantizer.spice
 
 * ------------------------------------------------------------------ supplies
 vvdd    vdd     0       {vdd}

@@ -35,11 +35,12 @@ set error_pct [measure::error_pct $frequency [measure::centre $range]]
 
 # peak output swing of OTA1 and OTA2 per side, after reset
 set swing 0.0
-foreach t $time a $x1p b $x1n c $wp d $wn {
-    if {$t < ($kick + 0.75) * $period} continue
-    foreach value [list $a $b $c $d] {
-        set swing [expr {max($swing, abs($value - $vcm))}]
+foreach side [list $x1p $x1n $wp $wn] {
+    set offset {}
+    foreach value $side {
+        lappend offset [expr {$value - $vcm}]
     }
+    set swing [expr {max($swing, [measure::peak_abs $time $offset [expr {($kick + 0.75) * $period}]])}]
 }
 
 puts [format "ring frequency %.6f fs, radius %.5f, %d cycles" $frequency $radius [llength $x1]]

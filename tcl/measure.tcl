@@ -170,6 +170,23 @@ proc measure::crossings {time values level edge} {
     return $result
 }
 
+# Largest magnitude of a waveform from time start on
+proc measure::peak_abs {time values start} {
+    if {[llength $time] < 2 || [llength $time] != [llength $values]} {
+        error "waveform needs at least two points and equal lengths"
+    }
+    if {$start > [lindex $time end]} {
+        error "start $start is after the waveform ends ([lindex $time end])"
+    }
+    set peak 0.0
+    foreach t $time value $values {
+        if {$t >= $start} {
+            set peak [expr {max($peak, abs($value))}]
+        }
+    }
+    return $peak
+}
+
 # ===========================================================================
 # Spectra
 # ===========================================================================
@@ -520,4 +537,52 @@ proc measure::power_mw {sources start stop} {
         set total [expr {$total + $energy / ($stop - $start)}]
     }
     return [expr {1e3 * $total}]
+}
+
+# ===========================================================================
+# Sample statistics
+# ===========================================================================
+
+# Figures of a signoff values.csv, as a dict of row name to values
+proc measure::read_values_csv {path} {
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path has no values.csv header"
+    }
+    set rows [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]
+                || [measure::nan_or_inf [lindex $fields 2]]} {
+            error "$path line $number is not a figure: $line"
+        }
+        dict lappend rows [lindex $fields 0] [lindex $fields 2]
+    }
+    if {[dict size $rows] == 0} {
+        error "$path holds no figures"
+    }
+    return $rows
+}
+
+# Count, mean, sample standard deviation, lowest and highest of a list
+proc measure::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "spread needs at least two values, got $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list $count $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }

@@ -66,3 +66,17 @@ test crossings_edges {
     expect_error "bad edge" {measure::crossings $time $values 0.5 both} "*rising or falling*"
     expect_error "short waveform" {measure::crossings {0} {1} 0.5 rising} "*two points*"
 }
+
+test peak_abs_window {
+    set time {0.0 1.0 2.0 3.0 4.0}
+    expect_close "whole" [measure::peak_abs $time {0.1 -0.5 0.3 0.2 -0.1} 0.0] 0.5 1e-12
+    expect_close "after the peak" [measure::peak_abs $time {0.1 -0.5 0.3 0.2 -0.1} 1.5] 0.3 1e-12
+    expect_close "negative last" [measure::peak_abs $time {0.1 0.2 0.3 0.2 -0.4} 0.0] 0.4 1e-12
+    expect_close "positive last" [measure::peak_abs $time {0.1 -0.2 -0.3 -0.2 0.4} 0.0] 0.4 1e-12
+}
+
+test peak_abs_bad_inputs {
+    expect_error "lengths" {measure::peak_abs {0.0 1.0} {0.1} 0.0} "*equal lengths*"
+    expect_error "late start" {measure::peak_abs {0.0 1.0} {0.1 0.2} 2.0} "*after the waveform ends*"
+    expect_error "garbled" {measure::peak_abs {0.0 1.0} {0.1 abc} 0.0} "*"
+}
