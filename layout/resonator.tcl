@@ -232,7 +232,14 @@ proc row {cell entries ports} {
     set pins($cell) {}
     foreach r $rails {
         lassign $r net y
-        if {$ports eq "" || $net in $ports} { dict lappend pins($cell) $net $y }
+        if {$ports eq "" || $net in $ports} {
+            if {$ports ne "" && ![dict exists $pins($cell) $net]} {
+                box values [grid [expr {$east - 0.3}]] [grid [expr {$y - 0.15}]] [grid $east] [grid [expr {$y + 0.15}]]
+                label $net e metal2
+                port make [expr {[lsearch $ports $net] + 1}]
+            }
+            dict lappend pins($cell) $net $y
+        }
     }
     set extent($cell) [list $west [expr {$bottom + 0.2}] $east [expr {$top - 0.2}]]
     return $cell
@@ -353,3 +360,347 @@ foreach name [dict keys $ota_devices] {
     if {$name ni $ota_placed} { error "ota device $name is not placed" }
 }
 stack ota $ota_cells $ota_ports
+
+# ================================================================ capacitor arrays
+# Map letters name the plate nets (top, bottom). Each map is point-symmetric,
+# so every branch, both sides and both C1 halves share one centroid; a ring
+# of dummies is added around it.
+set plates {
+    I {g1a X1P}     i {g1b X1N}     A {ra0p la0p}   a {ra0n la0n}
+    F {rc1fp lc1fp} f {rc1fn lc1fn} S {rc1sp lc1sp} s {rc1sn lc1sn}
+    J {g2a wp}      j {g2b wn}      C {rc0p lc0p}   c {rc0n lc0n}
+    B {ra1p la1p}   b {ra1n la1n}   D {VSS VSS}
+}
+set int1_map {
+    fiSFIsfiSFIsfiSFI
+    fsIAiSaFsFaSiIAsf
+    fsAIiSaFsFaSiAIsf
+    IFSifsIFSifsIFSif
+}
+set int2_map {
+    jCJcjCJcjCJ
+    cjJCbcCjJBc
+    cBJjCcbCJjc
+    JCjcJCjcJCj
+}
+
+# Rows alternate their stubs, so a channel holds either top-plate tracks
+# (shielded by VSS, going west) or bottom-plate tracks (going east).
+proc array_rows {map} {
+    set width [expr {[string length [lindex $map 0]] + 2}]
+    set rows [list [string repeat D $width]]
+    foreach line [lreverse $map] { lappend rows "D${line}D" }
+    lappend rows [string repeat D $width]
+}
+
+proc channel_nets {rows k} {
+    global plates
+    set side [expr {$k % 2}]
+    set nets {}
+    foreach r [list [expr {$k - 1}] $k] {
+        if {$r < 0 || $r >= [llength $rows]} continue
+        foreach letter [split [lindex $rows $r] {}] { lappend nets [lindex [dict get $plates $letter] [expr {1 - $side}]] }
+    }
+    set nets [lsort -unique $nets]
+    if {!$side} { return $nets }
+    set shielded VSS
+    foreach net $nets { if {$net ne "VSS"} { lappend shielded $net VSS } }
+    return $shielded
+}
+
+proc array_height {map} {
+    global plate_half channel_edge track_pitch
+    set rows [array_rows $map]
+    set h 0.0
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set h [expr {$h + 2 * $channel_edge + ([llength [channel_nets $rows $k]] - 1) * $track_pitch}]
+    }
+    expr {$h + [llength $rows] * 2 * $plate_half}
+}
+
+proc array_width {map} {
+    global unit_pitch
+    expr {([string length [lindex $map 0]] + 1) * $unit_pitch + 6.86}
+}
+
+# draws units and stubs from (x0, y0) at the lower left; returns the tracks
+proc draw_array {map x0 y0 caps} {
+    global plates unit_pitch plate_half channel_edge track_pitch
+    upvar $caps pool
+    set rows [array_rows $map]
+    set y $y0
+    set centres {}
+    for {set k 0} {$k <= [llength $rows]} {incr k} {
+        set nets [channel_nets $rows $k]
+        set i 0
+        foreach net $nets {
+            dict set track $k $net [expr {$y + $channel_edge + $i * $track_pitch}]
+            incr i
+        }
+        set y [expr {$y + 2 * $channel_edge + ($i - 1) * $track_pitch}]
+        lappend centres [expr {$y + $plate_half}]
+        set y [expr {$y + 2 * $plate_half}]
+    }
+    set reach {}
+    foreach line $rows cy [lrange $centres 0 end-1] r [lsearch -all $rows *] {
+        set up [expr {$r % 2 ? -1 : 1}]
+        foreach letter [split $line {}] c [lsearch -all [split $line {}] *] {
+            lassign [dict get $plates $letter] top bottom
+            if {$letter ne "D"} {
+                set key [list $top $bottom]
+                if {![dict exists $pool $key] || [dict get $pool $key] == 0} { error "no capacitor left for $key" }
+                dict incr pool $key -1
+            }
+            set cx [expr {$x0 + 3.43 + $c * $unit_pitch}]
+            place cap_mim_m3_1_5_5_1 $cx $cy
+
+            # top plate: metal4 off the plate, down to metal3 clear of the MIM
+            set tx [expr {$cx + ($r % 2 ? 0.0 : -2.0)}]
+            set ty [dict get $track [expr {$r + ($up > 0)}] $top]
+            rect metal4 [expr {$tx - 0.25}] [expr {$cy + $up * 2.0}] [expr {$tx + 0.25}] [expr {$cy + $up * 4.45}]
+            via via3 $tx [expr {$cy + $up * 4.15}]
+            rect metal3 [expr {$tx - 0.25}] [expr {$cy + $up * 3.9}] [expr {$tx + 0.25}] [expr {$ty + $up * 0.25}]
+            via via3 $tx $ty
+            dict set reach west $top $ty [expr {max($tx, [expr {[dict exists $reach west $top $ty] ? [dict get $reach west $top $ty] : $tx}])}]
+
+            # bottom plate: metal3 straight on
+            set bx [expr {$cx + ($r % 2 ? -1.5 : 1.5)}]
+            set by [dict get $track [expr {$r + ($up < 0)}] $bottom]
+            rect metal3 [expr {$bx - 0.25}] [expr {$cy - $up * 2.6}] [expr {$bx + 0.25}] [expr {$by - $up * 0.25}]
+            via via3 $bx $by
+            dict set reach east $bottom $by [expr {min($bx, [expr {[dict exists $reach east $bottom $by] ? [dict get $reach east $bottom $by] : $bx}])}]
+        }
+    }
+    return $reach
+}
+
+# ================================================================ floorplan
+lassign [subckt $root/spice/resonator.spice resonator] ports elements
+foreach cell {swn swp swt inv nand2 nand3 nor2} {
+    set leaf_ports($cell) [lindex [subckt $netdir/$cell.spice $cell] 0]
+}
+set leaf_ports(ota) $ota_ports
+
+# unit capacitors left to place, by plate nets
+set pool {}
+set top_nets {1 {} 2 {}}
+set bottom_nets {1 {} 2 {}}
+foreach e $elements {
+    lassign $e name nets model
+    if {$model ne "sky130_fd_pr__cap_mim_m3_1"} continue
+    dict incr pool $nets
+}
+foreach {letter pair} $plates {
+    if {$letter eq "D"} continue
+    set block [expr {[string first $letter [join $int1_map]] >= 0 ? 1 : 2}]
+    dict lappend top_nets $block [lindex $pair 0]
+    dict lappend bottom_nets $block [lindex $pair 1]
+}
+
+# columns: L (switches to the top-plate side and the OTA), R (switches to the
+# bottom-plate side, then the gates); G holds the buses east of R
+foreach region {L1 R1 G1 L2 R2 G2} { set column($region) {} }
+foreach e $elements {
+    lassign $e name nets model
+    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} continue
+    set pinmap {}
+    foreach pin $leaf_ports($model) net $nets { lappend pinmap $pin $net }
+    if {$model eq "ota"} {
+        set region L[string index $name end]
+    } elseif {$model in {inv nand2 nand3 nor2}} {
+        set region R1
+    } else {
+        set a [lindex $nets 0]
+        set block [expr {$a in [dict get $top_nets 1] || $a in [dict get $bottom_nets 1] ? 1 : 2}]
+        set region [expr {$a in [dict get $top_nets $block] ? "L" : "R"}]$block
+    }
+    lappend column($region) [list $model $pinmap]
+}
+foreach block {1 2} {
+    set column(L$block) [concat [lsearch -all -inline -not -index 0 $column(L$block) ota] \
+                                [lsearch -all -inline -index 0 $column(L$block) ota]]
+}
+
+# bus nets of every region, the plate trunks nearest the array
+proc pin_region {region cell pin} {
+    if {[string index $region 0] ne "R" || ($cell in {swn swp swt} && $pin in {A B})} { return $region }
+    return G[string index $region 1]
+}
+foreach region {L1 R1 G1 L2 R2 G2} { set busnets($region) {} }
+foreach region {L1 R1 G1 L2 R2 G2} {
+    foreach item $column($region) {
+        dict for {pin net} [lindex $item 1] { lappend busnets([pin_region $region [lindex $item 0] $pin]) $net }
+    }
+}
+foreach block {1 2} {
+    set L [lsort -unique [concat $busnets(L$block) VSS]]
+    set busnets(L$block) [concat [lmap n $L { expr {$n in [dict get $top_nets $block] ? [continue] : $n} }] \
+                                 [dict get $top_nets $block]]
+    set R [lsort -unique [concat $busnets(R$block) VSS]]
+    set busnets(R$block) [concat [dict get $bottom_nets $block] \
+                                 [lmap n $R { expr {$n in [dict get $bottom_nets $block] ? [continue] : $n} }]]
+    set busnets(G$block) [lsort -unique $busnets(G$block)]
+}
+
+# nets that cross regions run in two channels between the blocks
+set global_nets $ports
+foreach region {L1 R1 G1 L2 R2 G2} {
+    foreach net $busnets($region) {
+        if {$net in $global_nets} continue
+        foreach other {L1 R1 G1 L2 R2 G2} {
+            if {$other ne $region && $net in $busnets($other)} { lappend global_nets $net; break }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- sizes
+proc column_size {items} {
+    global extent cell_gap
+    set width 0.0
+    set height [expr {-$cell_gap}]
+    foreach item $items {
+        lassign $extent([lindex $item 0]) x1 y1 x2 y2
+        set width  [expr {max($width, $x2 - $x1)}]
+        set height [expr {$height + $y2 - $y1 + $cell_gap}]
+    }
+    list $width $height
+}
+
+set spine_east [expr {[llength $global_nets] * $bus_pitch}]
+set channel_height [expr {([llength $global_nets] + 1) * $track_pitch}]
+foreach net $global_nets i [lsearch -all $global_nets *] {
+    set spine($net)   [expr {0.5 + $i * $bus_pitch}]
+    set channel(B,$net) [expr {$track_pitch + $i * $track_pitch}]
+    set channel(A,$net) [expr {$channel_height + 2.0 + $track_pitch + $i * $track_pitch}]
+}
+
+set x_start [expr {$spine_east + 3.0}]
+foreach block {1 2} map [list $int1_map $int2_map] {
+    set x [expr {$x_start + [lindex [column_size $column(L$block)] 0]}]
+    set edge(L$block) $x
+    foreach net $busnets(L$block) { set busx(L$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    set array_x($block) [expr {$x + 3.0}]
+    set x [expr {$array_x($block) + [array_width $map] + 1.0}]
+    foreach net $busnets(R$block) { set busx(R$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    set edge(R$block) [expr {$x + 2.0}]
+    set x [expr {$edge(R$block) + [lindex [column_size $column(R$block)] 0]}]
+    foreach net $busnets(G$block) { set busx(G$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    set edge(G$block) [expr {$x + 2.0}]
+}
+
+set height(1) 0.0
+set height(2) 0.0
+foreach block {1 2} map [list $int1_map $int2_map] {
+    set height($block) [array_height $map]
+    foreach region [list L$block R$block G$block] {
+        set height($block) [expr {max($height($block), [lindex [column_size $column($region)] 1])}]
+    }
+}
+set bottom(1) [expr {2 * $channel_height + 5.0}]
+set bottom(2) [expr {-3.0 - $height(2)}]
+
+# ================================================================ resonator
+load resonator
+
+proc connect {region net y xs} {
+    global busx use
+    set bx $busx($region,$net)
+    lassign $xs west east
+    if {$bx > $east} {
+        rect metal2 $east [expr {$y - 0.15}] [expr {$bx + 0.3}] [expr {$y + 0.15}]
+    } else {
+        rect metal2 [expr {$bx - 0.3}] [expr {$y - 0.15}] $west [expr {$y + 0.15}]
+    }
+    via via2 $bx $y
+    lappend use($region,$net) $y
+}
+
+# cells stacked up from the block bottom against a column edge
+proc draw_column {region side} {
+    global column edge bottom extent pins cell_gap
+    set y $bottom([string index $region 1])
+    foreach item $column($region) {
+        lassign $item cell pinmap
+        lassign $extent($cell) x1 y1 x2 y2
+        set ox [expr {$side eq "east" ? $edge($region) - $x2 : $edge($region) - $x1}]
+        set oy [expr {$y - $y1}]
+        place $cell $ox $oy
+        dict for {pin net} $pinmap {
+            if {![dict exists $pins($cell) $pin]} continue
+            foreach ry [dict get $pins($cell) $pin] {
+                connect [pin_region $region $cell $pin] $net [expr {$oy + $ry}] [list [expr {$ox + $x1}] [expr {$ox + $x2}]]
+            }
+        }
+        set y [expr {$oy + $y2 + $cell_gap}]
+    }
+}
+
+foreach block {1 2} map [list $int1_map $int2_map] {
+    draw_column L$block east
+    draw_column R$block west
+
+    # array tracks to their trunks
+    set reach [draw_array $map $array_x($block) $bottom($block) pool]
+    dict for {net ends} [dict get $reach west] {
+        dict for {y xe} $ends {
+            set bx $busx(L$block,$net)
+            rect metal4 [expr {$bx - 0.25}] [expr {$y - 0.25}] [expr {$xe + 0.25}] [expr {$y + 0.25}]
+            via via3 $bx $y
+            lappend use(L$block,$net) $y
+        }
+    }
+    dict for {net ends} [dict get $reach east] {
+        dict for {y xw} $ends {
+            set bx $busx(R$block,$net)
+            rect metal4 [expr {$xw - 0.25}] [expr {$y - 0.25}] [expr {$bx + 0.25}] [expr {$y + 0.25}]
+            via via3 $bx $y
+            lappend use(R$block,$net) $y
+        }
+    }
+}
+dict for {key count} $pool {
+    if {$count != 0} { error "capacitors $key: $count not placed" }
+}
+
+# ---------------------------------------------------------------- buses and channels
+foreach key [array names use] {
+    lassign [split $key ,] region net
+    set ys $use($key)
+    set bx $busx($key)
+    if {$net in $global_nets} {
+        set side [expr {[string index $region 1] == 1 ? "A" : "B"}]
+        set yc $channel($side,$net)
+        lappend ys $yc
+        via via3 $bx $yc
+        set reach_x [expr {[info exists channel_east($side,$net)] ? max($channel_east($side,$net), $bx) : $bx}]
+        set channel_east($side,$net) $reach_x
+    }
+    rect metal3 [expr {$bx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                [expr {$bx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+foreach net $global_nets {
+    set sx $spine($net)
+    foreach side {A B} {
+        set east [expr {[info exists channel_east($side,$net)] ? $channel_east($side,$net) : $sx + 1.0}]
+        rect metal4 [expr {$sx - 0.25}] [expr {$channel($side,$net) - 0.25}] [expr {$east + 0.25}] [expr {$channel($side,$net) + 0.25}]
+        via via3 $sx $channel($side,$net)
+    }
+    rect metal3 [expr {$sx - 0.25}] [expr {$channel(B,$net) - 0.3}] [expr {$sx + 0.25}] [expr {$channel(A,$net) + 0.3}]
+}
+
+# ---------------------------------------------------------------- ports
+set index 1
+foreach net $ports {
+    set sx $spine($net)
+    rect metal4 [expr {$sx - 0.25}] [expr {$channel(A,$net) - 0.25}] [expr {$sx + 0.25}] [expr {$channel(A,$net) + 0.25}]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# ================================================================ output
+foreach cell {ota resonator} {
+    load $cell
+    gds write $cell.gds
+}
+quit -noprompt
