@@ -16,7 +16,7 @@ GENERATORS  := gates clkgen comparator ota_bias
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LIMITS          := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all schematics netlists sim test test-measure signoff pending ron quantizer valid step clean
+.PHONY: all schematics netlists layout plots-layout sim test test-measure signoff pending ron quantizer valid step clean
 
 all: netlists
 
@@ -34,6 +34,18 @@ $(NETDIR)/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETDIR) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the script reads the leaf netlists for the device sizes
+layout: netlists
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl > build/layout.log 2>&1
+	@test -s build/layout/resonator.gds -a -s build/layout/ota.gds || { tail build/layout.log; exit 1; }
+
+plots-layout: layout
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/resonator.gds doc/resonator_layout.png 1600
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
 
 # ---------------------------------------------------------------- main job
 # the whole modulator at the typical corner, both ranges

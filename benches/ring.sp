@@ -7,6 +7,14 @@
 
 .include $ROOT/spice/adder.spice
 
+* schematic cells the drawn resonator's configuration does not list
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/clkgen.spice
+.include $ROOT/build/netlist/swn.spice
+.include $ROOT/build/netlist/swt.spice
+.include $ROOT/build/netlist/inv.spice
+.include $ROOT/build/netlist/nand2.spice
+
 * ================================================================ stimulus
 .param fs      = 30e6
 .param period  = {1/fs}

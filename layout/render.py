@@ -25,6 +25,7 @@ def render(gds, png, width):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.max_hier()
     for spec, colour, name in LAYERS:

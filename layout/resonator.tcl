@@ -21,9 +21,6 @@ set unit_pitch   8.1
 set plate_half   2.7
 set channel_edge 2.4
 
-# C1 bank rows of switches per side, as in the netlist
-set c1_vcm_switches  [llength [regexp -all -inline {\nxsc1fpm\d+} [read [open $root/spice/resonator.spice]]]]
-
 # ---------------------------------------------------------------- drawing
 proc grid {x} { expr {round($x * 200)} }
 
@@ -497,8 +494,9 @@ foreach {letter pair} $plates {
     dict lappend bottom_nets $block [lindex $pair 1]
 }
 
-# columns: L (switches to the top-plate side and the OTA), R (switches to the
-# bottom-plate side, then the gates); G holds the buses east of R
+# Columns: L holds the switches on the top-plate side and the OTA, R the
+# switches on the bottom-plate side and then the gates, G only buses. Every
+# switch of the netlist is placed, so the C1 bank switch counts follow it.
 foreach region {L1 R1 G1 L2 R2 G2} { set column($region) {} }
 foreach e $elements {
     lassign $e name nets model

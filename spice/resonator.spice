@@ -251,20 +251,4 @@ xsa1nf  la1n VREFN dy   VSS swn
 xsa1nc  ra1n VCMI  PH2  VSS swn
 xsa1ng  ra1n g2b   PH1  VSS swn
 
-* ================================================================ wire-load estimates
-cwg1a   g1a  VSS 20f
-cwg1b   g1b  VSS 20f
-cwg2a   g2a  VSS 20f
-cwg2b   g2b  VSS 20f
-cwx1p   X1P  VSS 40f
-cwx1n   X1N  VSS 40f
-cwwp    wp   VSS 40f
-cwwn    wn   VSS 40f
-cwrc1fp rc1fp VSS 10f
-cwrc1fn rc1fn VSS 10f
-cwrc1sp rc1sp VSS 10f
-cwrc1sn rc1sn VSS 10f
-cwrc0p  rc0p VSS 10f
-cwrc0n  rc0n VSS 10f
-
 .ends resonator
