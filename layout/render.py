@@ -17,7 +17,7 @@ LAYERS = [
     ("69/20", "#e0a020", "met2"),
     ("70/20", "#30b0b0", "met3"),
     ("71/20", "#d060a0", "met4"),
-    ("75/20", "#606060", "capm"),
+    ("89/44", "#606060", "capm"),
 ]
 
 
@@ -27,6 +27,7 @@ def render(gds, png, width):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
+    view.clear_layers()
     view.max_hier()
     for spec, colour, name in LAYERS:
         layer, datatype = (int(v) for v in spec.split("/"))

@@ -13,7 +13,8 @@ drc off
 
 # ---------------------------------------------------------------- geometry, um
 set rail_pitch   0.6
-set bus_pitch    1.0
+set bus_pitch    2.0
+set link_pitch   1.0
 set track_pitch  1.0
 set device_gap   1.7
 set cell_gap     1.0
@@ -143,7 +144,7 @@ proc device {model w l nf} {
 # in metal1 to metal2 rails below the row, gates and top plates rise to rails
 # above it, so every net is one rail across the cell.
 proc row {cell entries ports} {
-    global geometry rail_pitch device_gap pins extent
+    global geometry rail_pitch device_gap pins extent span
     set names [lmap e $entries { device {*}[lrange $e 0 3] }]
     load $cell
     set x 0.0
@@ -182,7 +183,7 @@ proc row {cell entries ports} {
     foreach net [unique [lmap t $drops {lindex $t 1}]] {
         set y [expr {$low - 1.0 - $k * $rail_pitch}]
         dict set below $net $y
-        lappend rails [list $net $y]
+        lappend rails [list $net $y $drops]
         incr k
     }
     set bottom [expr {$low - 1.0 - $k * $rail_pitch}]
@@ -191,13 +192,17 @@ proc row {cell entries ports} {
     foreach net [unique [lmap t $rises {lindex $t 1}]] {
         set y [expr {$high + $lift + $k * $rail_pitch}]
         dict set above $net $y
-        lappend rails [list $net $y]
+        lappend rails [list $net $y $rises]
         incr k
     }
     set top [expr {$high + $lift + $k * $rail_pitch}]
+    # rails of a stacked row span their own drops only
     foreach r $rails {
-        lassign $r net y
-        rect metal2 $west [expr {$y - 0.15}] $east [expr {$y + 0.15}]
+        lassign $r net y terminals
+        set xs [lmap t $terminals { expr {[lindex $t 1] eq $net ? [lindex $t 0] : [continue]} }]
+        set span($cell,$y) [expr {$ports eq "" ? [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
+                                                      [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]] : [list $west $east]}]
+        rect metal2 [lindex $span($cell,$y) 0] [expr {$y - 0.15}] [lindex $span($cell,$y) 1] [expr {$y + 0.15}]
     }
 
     # drops and rises
@@ -246,7 +251,7 @@ proc row {cell entries ports} {
 # Rows on top of each other, nets of several rails joined by metal3 links on
 # the west side; ports are labelled at the east end.
 proc stack {cell rows ports} {
-    global pins extent cell_gap bus_pitch
+    global pins extent cell_gap link_pitch span
     load $cell
     set y 0.0
     set rails {}
@@ -256,7 +261,7 @@ proc stack {cell rows ports} {
         set oy [expr {$y - $y1}]
         place $r 0 $oy
         dict for {net ys} $pins($r) {
-            foreach ry $ys { lappend rails [list $net [expr {$oy + $ry}] $x1 $x2] }
+            foreach ry $ys { lappend rails [list $net [expr {$oy + $ry}] {*}$span($r,$ry)] }
         }
         set east [expr {max($east, $x2)}]
         set y [expr {$oy + $y2 + $cell_gap}]
@@ -267,7 +272,7 @@ proc stack {cell rows ports} {
     foreach net $links {
         set ys [lmap r [lsearch -all -inline -index 0 $rails $net] {lindex $r 1}]
         if {[llength $ys] < 2} continue
-        set lx [expr {-2.0 - $k * $bus_pitch}]
+        set lx [expr {-2.0 - $k * $link_pitch}]
         set west [expr {min($west, $lx - 0.5)}]
         rect metal3 [expr {$lx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
                     [expr {$lx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
@@ -281,13 +286,11 @@ proc stack {cell rows ports} {
     set pins($cell) {}
     foreach r $rails {
         lassign $r net ry x1 x2
-        if {$net ni $ports} continue
+        if {$net ni $ports || [dict exists $pins($cell) $net]} continue
         rect metal2 $x2 [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
-        if {![dict exists $pins($cell) $net]} {
-            rect metal2 [expr {$east - 0.3}] [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
-            label $net e metal2
-        }
-        dict lappend pins($cell) $net $ry
+        rect metal2 [expr {$east - 0.3}] [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
+        label $net e metal2
+        dict set pins($cell) $net $ry
     }
     set index 1
     foreach net $ports {
@@ -382,7 +385,7 @@ set int2_map {
 }
 
 # Rows alternate their stubs, so a channel holds either top-plate tracks
-# (shielded by VSS, going west) or bottom-plate tracks (going east).
+# (going west) or bottom-plate tracks (going east), each between VSS shields.
 proc array_rows {map} {
     set width [expr {[string length [lindex $map 0]] + 2}]
     set rows [list [string repeat D $width]]
@@ -398,10 +401,8 @@ proc channel_nets {rows k} {
         if {$r < 0 || $r >= [llength $rows]} continue
         foreach letter [split [lindex $rows $r] {}] { lappend nets [lindex [dict get $plates $letter] [expr {1 - $side}]] }
     }
-    set nets [lsort -unique $nets]
-    if {!$side} { return $nets }
     set shielded VSS
-    foreach net $nets { if {$net ne "VSS"} { lappend shielded $net VSS } }
+    foreach net [lsort -unique $nets] { if {$net ne "VSS"} { lappend shielded $net VSS } }
     return $shielded
 }
 
@@ -515,8 +516,8 @@ foreach e $elements {
     lappend column($region) [list $model $pinmap]
 }
 foreach block {1 2} {
-    set column(L$block) [concat [lsearch -all -inline -not -index 0 $column(L$block) ota] \
-                                [lsearch -all -inline -index 0 $column(L$block) ota]]
+    set column(L$block) [concat [lsearch -all -inline -index 0 $column(L$block) ota] \
+                                [lsearch -all -inline -not -index 0 $column(L$block) ota]]
 }
 
 # bus nets of every region, the plate trunks nearest the array
@@ -565,37 +566,30 @@ proc column_size {items} {
 }
 
 set spine_east [expr {[llength $global_nets] * $bus_pitch}]
-set channel_height [expr {([llength $global_nets] + 1) * $track_pitch}]
+set channel_height [expr {([llength $global_nets] + 1) * $bus_pitch}]
 foreach net $global_nets i [lsearch -all $global_nets *] {
     set spine($net)   [expr {0.5 + $i * $bus_pitch}]
-    set channel(B,$net) [expr {$track_pitch + $i * $track_pitch}]
-    set channel(A,$net) [expr {$channel_height + 2.0 + $track_pitch + $i * $track_pitch}]
+    set channel(B,$net) [expr {$bus_pitch + $i * $bus_pitch}]
+    set channel(A,$net) [expr {$channel_height + 2.0 + $bus_pitch + $i * $bus_pitch}]
 }
 
 set x_start [expr {$spine_east + 3.0}]
 foreach block {1 2} map [list $int1_map $int2_map] {
     set x [expr {$x_start + [lindex [column_size $column(L$block)] 0]}]
     set edge(L$block) $x
-    foreach net $busnets(L$block) { set busx(L$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    foreach net $busnets(L$block) { set busx(L$block,$net) [set x [expr {$x + $bus_pitch}]] }
     set array_x($block) [expr {$x + 3.0}]
     set x [expr {$array_x($block) + [array_width $map] + 1.0}]
-    foreach net $busnets(R$block) { set busx(R$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    foreach net $busnets(R$block) { set busx(R$block,$net) [set x [expr {$x + $bus_pitch}]] }
     set edge(R$block) [expr {$x + 2.0}]
     set x [expr {$edge(R$block) + [lindex [column_size $column(R$block)] 0]}]
-    foreach net $busnets(G$block) { set busx(G$block,$net) [set x [expr {$x + 2.0}]]; set x [expr {$x - 1.0}] }
+    foreach net $busnets(G$block) { set busx(G$block,$net) [set x [expr {$x + $bus_pitch}]] }
     set edge(G$block) [expr {$x + 2.0}]
 }
 
-set height(1) 0.0
-set height(2) 0.0
-foreach block {1 2} map [list $int1_map $int2_map] {
-    set height($block) [array_height $map]
-    foreach region [list L$block R$block G$block] {
-        set height($block) [expr {max($height($block), [lindex [column_size $column($region)] 1])}]
-    }
-}
+# block 2 is mirrored, so both OTAs and arrays sit next to the channels
 set bottom(1) [expr {2 * $channel_height + 5.0}]
-set bottom(2) [expr {-3.0 - $height(2)}]
+set top(2)    -3.0
 
 # ================================================================ resonator
 load resonator
@@ -613,15 +607,16 @@ proc connect {region net y xs} {
     lappend use($region,$net) $y
 }
 
-# cells stacked up from the block bottom against a column edge
+# cells stacked away from the channel against a column edge
 proc draw_column {region side} {
-    global column edge bottom extent pins cell_gap
-    set y $bottom([string index $region 1])
+    global column edge bottom top extent pins cell_gap
+    set up [expr {[string index $region 1] == 1}]
+    set y [expr {$up ? $bottom(1) : $top(2)}]
     foreach item $column($region) {
         lassign $item cell pinmap
         lassign $extent($cell) x1 y1 x2 y2
         set ox [expr {$side eq "east" ? $edge($region) - $x2 : $edge($region) - $x1}]
-        set oy [expr {$y - $y1}]
+        set oy [expr {$up ? $y - $y1 : $y - $y2}]
         place $cell $ox $oy
         dict for {pin net} $pinmap {
             if {![dict exists $pins($cell) $pin]} continue
@@ -629,7 +624,7 @@ proc draw_column {region side} {
                 connect [pin_region $region $cell $pin] $net [expr {$oy + $ry}] [list [expr {$ox + $x1}] [expr {$ox + $x2}]]
             }
         }
-        set y [expr {$oy + $y2 + $cell_gap}]
+        set y [expr {$up ? $oy + $y2 + $cell_gap : $oy + $y1 - $cell_gap}]
     }
 }
 
@@ -638,7 +633,8 @@ foreach block {1 2} map [list $int1_map $int2_map] {
     draw_column R$block west
 
     # array tracks to their trunks
-    set reach [draw_array $map $array_x($block) $bottom($block) pool]
+    set y0 [expr {$block == 1 ? $bottom(1) : $top(2) - [array_height $map]}]
+    set reach [draw_array $map $array_x($block) $y0 pool]
     dict for {net ends} [dict get $reach west] {
         dict for {y xe} $ends {
             set bx $busx(L$block,$net)
