@@ -129,6 +129,7 @@ proc device {model w l nf} {
     if {$model eq "cap_mim_m3_1"} {
         set geometry($name) [list $x1 $y1 $x2 $y2 0 0 0]
     } else {
+        # ring sides and gate pads, from the drawn metal1; fingers are l + 0.29 apart
         lassign [measure metal1 $x1 -0.01 $x2 0.01] left - right -
         set pitch [expr {$l + 0.29}]
         set pad [expr {(0.5 - $nf / 2.0) * $pitch}]
