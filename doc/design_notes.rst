@@ -73,6 +73,22 @@ that showed them.
    clamped B source referred to ground, and the ota bench closes its DC loops
    through 1e12 H only.
 
+4.4 Settling bench blind to the largest transfer
+   The first settle bench held VALID high and stepped INT1 in PH2 with the
+   A1 charge alone. Rewritten with the quantizer deciding a 10 mV input
+   (VALID 1.44 ns after PH2 falls at ss_cold) and a u sequence that takes w
+   to 1.65 FS (range 0) and 0.95 FS (range 1) before PH2(7), it read
+   0.70 % for INT1 in PH2 at fs/4 against the 0.5 % row (settle bench,
+   ss_cold, schematic, landed OTA). Six VCM transmission gates and four
+   virtual-ground switches on each C1 half, in place of two and two, gave
+   0.52 %, so the rest is OTA1 (section 5).
+
+4.5 Quantizer wire loads
+   Estimated wire loads on the clock phases, CKQ and the quantizer nets
+   slowed the 10 mV decisions by 0.31 to 0.55 ns, to 2.60 ns from PH2 to
+   VALID (make quantizer, ss_cold, schematic). The 2.5 ns budget of the
+   plan is exceeded by 0.1 ns and the settle bench carries that delay.
+
 5. OTA
 ------
 
@@ -125,6 +141,15 @@ that showed them.
    moves no pole, and the spread fell to 0.24 to 0.46 % (ring bench, tt,
    20 samples). A measurement test with a known offset covers it.
 
+5.6 Hold-network step at ff_hot
+   OTA2 in hold (Ci2 only, 0.2 pF load) was stepped by 10 fF into each
+   virtual ground at ff_hot (make step). The output first moves 21 mV the
+   wrong way through Ci2 and then overshoots the 37.7 mV step by 12.4 %, with
+   a 1 % rebound after the peak, although the small-signal margin of that
+   network is 64 to 66 degrees (ota bench). The feedforward through Ci2 and
+   the second pole near the 430 MHz crossover are the likely causes. It is
+   open against the 5 % target.
+
 6. Verification flow
 --------------------
 
@@ -134,11 +159,46 @@ that showed them.
    4.4 % notch error. Its figures were discarded. Netlists are rebuilt by
    make from the committed schematics before every run.
 
-5.6 Hold-network step at ff_hot
-   OTA2 in hold (Ci2 only, 0.2 pF load) was stepped by 10 fF into each
-   virtual ground at ff_hot (make step). The output first moves 21 mV the
-   wrong way through Ci2 and then overshoots the 37.7 mV step by 12.4 %, with
-   a 1 % rebound after the peak, although the small-signal margin of that
-   network is 64 to 66 degrees (ota bench). The feedforward through Ci2 and
-   the second pole near the 430 MHz crossover are the likely causes. It is
-   open against the 5 % target.
+7. Layout
+---------
+
+7.1 Sparse first floorplan
+   The first drawn resonator placed every branch in its own column and
+   routed the cross-block nets through two metal4 channels. It passed DRC
+   and LVS, but covered 477,860 um2, and the extracted X1P and wp carried
+   353 fF and 371 fF of wiring (about 90 fF of it P-to-N coupling) against
+   the 40 fF estimate. OTA1 in PH2 and OTA2 in PH1 were left about 1 %
+   unsettled, and the extracted ring read 2.36 % (fs/4, tt), 3.36 % (fs/4,
+   ss_cold) and 0.87 % (fs/6, ss_cold) against 0.7 % (signoff run of the
+   resonator configuration). The core was replanned with each OTA beside
+   its own array and the C0 and C1 switches between the two arrays.
+
+7.2 Cells extended on disk
+   Magic loads a cell that already exists as a .mag file and paints over
+   it, so a second run of the script doubled every shape. The script
+   deletes its own .mag, .ext and .gds files first.
+
+7.3 MIM spacing
+   capm.11 keeps other metal3 1.34 um from a MIM plate. That sets the
+   8.1 um unit pitch and how far the top-plate stubs step off the plate.
+
+7.4 Merged metal2 rails
+   Metal2 rails of two switch columns merged inside a shared bus strip and
+   shorted PH1 to PH2DB and VDD to VSS (LVS). Each bus strip is now fed
+   from one side only.
+
+7.5 Via enclosure in the OTA
+   Metal1 drops and gate risers ended flush with via1 (via.5a and Magic's
+   metal1-over-via1 rule, about 10,000 errors), and the metal2 stubs of the
+   tap rings ended 0.02 um past via1 (m2.5). Both now extend past the via.
+
+7.6 Latch-up tap distance
+   A shared ring around device rows longer than 120 um had taps only at
+   the row ends (LU.2, LU.3). Tap straps now cross each ring between rows.
+
+7.7 Input-pair well on TAIL
+   The input pair's n-well is tied to TAIL, so its capacitance to the
+   substrate lands on TAIL. A well spanning the whole block width gave
+   1186 fF on TAIL. The well was shrunk to its row, and the L = 1 and
+   L = 2 devices were drawn as 20 um fingers, which took TAIL to 798 fF and
+   OUTP to 262 fF (extracted OTA cell).

@@ -125,6 +125,73 @@ The table below lists every finding with its covering test.
      - Counted. Circuit faults aim at ring and ota rows.
      - Per-bench CPU times from the CI log.
      - A whole CI run takes 21 minutes on 8 cores (130 CPU minutes), most of it in the six mod runs and the 46 ring runs. signoff reports time per check, not per bench, so per-bench times are not recorded.
+   * - R12
+     - At ss_cold the OTA kept 60 dB only over about +-0.26 V per side
+       (51.6 dB at 0.70 V differential), while a -6 dBFS tone at fs/6 takes
+       the states to 1.65 FS, 0.35 V per side.
+     - serious
+     - The top of the output stage is biased from a replica of the source
+       and cascode at their own current density, and the top sources are
+       widened.
+     - ota bench, gain_db taken as the lowest DC gain over balanced outputs
+       and +-0.36 V per side, every corner. The mod bench prints
+       x1_side_v and w_side_v.
+     - STATUS_R12
+   * - R13
+     - The adder between the fall of PH2 and its reset (Cf alone) had
+       52.1 degrees at ff_hot, and OTA1 and OTA2 in the non-overlap gaps
+       were not measured.
+     - serious
+     - The folding-node pole and the minimum load are raised so that every
+       network keeps 55 degrees with margin.
+     - ota bench, one line for the adder hold network and one for each OTA
+       in the gaps, in ota_pm and cmfb_pm at every corner.
+     - STATUS_R13
+   * - R14
+     - INT1 in PH2 at fs/4 read 0.49 % at ss_cold against 0.5 %, and the
+       C1 path switches alone gave 0.52 ns of RC.
+     - serious
+     - More transconductance for OTA1, six VCM transmission gates and four
+       virtual-ground switches on each C1 half, and at most 0.25 % on the
+       schematic before the core is drawn.
+     - settle row at ss_cold, schematic and then extracted.
+     - STATUS_R14
+   * - R15
+     - The settle bench held VALID static and stepped INT1 in PH2 with the
+       A1 charge alone, so it missed the loop's largest transfer
+       (C1 w = 0.8 V at fs/4) and the late DAC.
+     - serious
+     - The bench runs the quantizer on a 10 mV input, so VALID rises with
+       its own delay, and steps INT1 in PH2 with w at 1.65 FS (range 0)
+       and 0.95 FS (range 1).
+     - settle row at ss_cold.
+     - STATUS_R15
+   * - R16
+     - The switched-capacitor CMFB copied the mismatch between the sink
+       gate and VBN into the output common mode, 22 mV (tt) and 29 mV
+       (ff_hot) above VCM, so the start-up row was missed.
+     - serious
+     - The CMFB reference comes from a replica of the OTA's own current
+       balance.
+     - startup row at every corner.
+     - STATUS_R16
+   * - R17
+     - OTA2 in hold at ff_hot overshot a 10 fF step by 12.4 %.
+     - minor
+     - With R13.
+     - make step at ff_hot.
+     - STATUS_R17
+   * - R18
+     - The leaf schematics were grids of devices written by a generator,
+       the ota bench kept a second copy of the OTA, and a missing crossover
+       would have repeated the previous network's margin.
+     - minor
+     - Every leaf is drawn as the circuit and edited directly, the
+       generator is gone, the CMFB is its own sub-cell so the bench opens
+       the common-mode loop without a copy, and a network without a
+       crossover voids the run.
+     - The schematics themselves, ota bench.
+     - STATUS_R18
 
 One finding was not taken. The MIM mismatch was read as 2.8 % over the square
 root of the area, which would give 0.56 % per unit. The kit's
