@@ -8,8 +8,8 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/venbpsd.toml
 NETDIR    := build/netlist
 
-LEAF_CELLS  := ota bias clkgen strongarm srlatch swn swp swt inv nand2 nand3 nor2
-BENCH_CELLS := ota_cmbreak
+LEAF_CELLS  := ota ota_core ota_cmfb bias clkgen strongarm srlatch swn swp swt inv nand2 nand3 nor2
+BENCH_CELLS :=
 NETLISTS    := $(LEAF_CELLS:%=$(NETDIR)/%.spice) $(BENCH_CELLS:%=$(NETDIR)/%.spice)
 GENERATORS  := gates clkgen comparator ota_bias
 

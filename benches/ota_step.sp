@@ -16,6 +16,8 @@ OTA2 in hold, small differential step, ff_hot
 .include build/netlist/swt.spice
 .include build/netlist/clkgen.spice
 .include build/netlist/ota.spice
+.include build/netlist/ota_core.spice
+.include build/netlist/ota_cmfb.spice
 .include build/netlist/bias.spice
 
 * ================================================================ stimulus
