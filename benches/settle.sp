@@ -5,9 +5,10 @@
 * The quantizer decides a 10 mV input every cycle, so y stays +1 and VALID
 * rises with the quantizer's own slow-decision delay, as in the loop.
 * Idle cycles hold u = +1 FS against y = +1, so the shared capacitors move no
-* charge. Cycle 6 takes u = 0, the full DAC step into both integrators.
-* Cycle 7 takes u = ub, chosen so that w(7) reaches 1.65 FS at range 0 and
-* 0.95 FS at range 1, and PH2(7) gives INT1 the loop's largest C1 w charge.
+* charge, while the common-mode loops settle after the reset. Cycle na takes
+* u = 0, the full DAC step into both integrators. Cycle na+1 takes u = ub,
+* chosen so that w reaches 1.65 FS at range 0 and 0.95 FS at range 1, and
+* PH2(na+1) gives INT1 the loop's largest C1 w charge.
 * Each measured phase is run again 300 ns longer, and the error is the
 * distance from that settled value, relative to the step.
 
@@ -19,13 +20,14 @@
 .param t       = {1/fs}
 .param tr      = 0.3n
 .param ub      = {-0.474 + 0.474*range}
+.param na      = 30
 .param s1      = 0
 .param s2      = 0
 .param s3      = 0
 .param o1      = {s1}
 .param o2      = {s1+s2}
 .param o3      = {s1+s2+s3}
-.param tstop   = {11*t+o3}
+.param tstop   = {(na+5)*t+o3}
 
 vvdd    vdd   0 {vdd}
 vvrefp  vrefp 0 1.4
@@ -33,26 +35,22 @@ vvrefn  vrefn 0 0.4
 vvcm    vcm   0 0.9
 ibias   vdd   ibias 20u
 
-* clock, PH1(6) longer by s1, PH1(7) by s2, PH2(7) by s3
-vclk    clks  0 pwl(0 0
-+ {0.5*t} 0 {0.5*t+tr} {vdd} {1.0*t} {vdd} {1.0*t+tr} 0
-+ {1.5*t} 0 {1.5*t+tr} {vdd} {2.0*t} {vdd} {2.0*t+tr} 0
-+ {2.5*t} 0 {2.5*t+tr} {vdd} {3.0*t} {vdd} {3.0*t+tr} 0
-+ {3.5*t} 0 {3.5*t+tr} {vdd} {4.0*t} {vdd} {4.0*t+tr} 0
-+ {4.5*t} 0 {4.5*t+tr} {vdd} {5.0*t} {vdd} {5.0*t+tr} 0
-+ {5.5*t} 0 {5.5*t+tr} {vdd} {6.0*t} {vdd} {6.0*t+tr} 0
-+ {6.5*t} 0 {6.5*t+tr} {vdd} {7.0*t+o1} {vdd} {7.0*t+o1+tr} 0
-+ {7.5*t+o1} 0 {7.5*t+o1+tr} {vdd} {8.0*t+o2} {vdd} {8.0*t+o2+tr} 0
-+ {8.5*t+o3} 0 {8.5*t+o3+tr} {vdd} {9.0*t+o3} {vdd} {9.0*t+o3+tr} 0
-+ {9.5*t+o3} 0 {9.5*t+o3+tr} {vdd} {10.0*t+o3} {vdd} {10.0*t+o3+tr} 0)
+* clock: na plain cycles, then PH1(na) longer by s1, PH1(na+1) by s2 and
+* PH2(na+1) by s3
+vclka   clka  0 pulse(0 {vdd} {0.5*t} {tr} {tr} {0.5*t-tr} {t} {na})
+vclkb   clks  clka pwl(0 0
++ {(na+0.5)*t} 0 {(na+0.5)*t+tr} {vdd} {(na+1)*t+o1} {vdd} {(na+1)*t+o1+tr} 0
++ {(na+1.5)*t+o1} 0 {(na+1.5)*t+o1+tr} {vdd} {(na+2)*t+o2} {vdd} {(na+2)*t+o2+tr} 0
++ {(na+2.5)*t+o3} 0 {(na+2.5)*t+o3+tr} {vdd} {(na+3)*t+o3} {vdd} {(na+3)*t+o3+tr} 0
++ {(na+3.5)*t+o3} 0 {(na+3.5)*t+o3+tr} {vdd} {(na+4)*t+o3} {vdd} {(na+4)*t+o3+tr} 0)
 rclk    clks  clk 50
 
 * u changes in mid PH1 and is sampled at the end of PH2
-vinp    inps  0 pwl(0 1.4 {5.75*t} 1.4 {5.75*t+tr} 0.9 {6.75*t} 0.9
-+ {6.75*t+tr} {0.9+ub/2} {7.75*t+o1} {0.9+ub/2} {7.75*t+o1+tr} 1.4)
+vinp    inps  0 pwl(0 1.4 {(na-0.25)*t} 1.4 {(na-0.25)*t+tr} 0.9 {(na+0.75)*t} 0.9
++ {(na+0.75)*t+tr} {0.9+ub/2} {(na+1.75)*t+o1} {0.9+ub/2} {(na+1.75)*t+o1+tr} 1.4)
 rinp    inps  inp 50
-vinn    inns  0 pwl(0 0.4 {5.75*t} 0.4 {5.75*t+tr} 0.9 {6.75*t} 0.9
-+ {6.75*t+tr} {0.9-ub/2} {7.75*t+o1} {0.9-ub/2} {7.75*t+o1+tr} 0.4)
+vinn    inns  0 pwl(0 0.4 {(na-0.25)*t} 0.4 {(na-0.25)*t+tr} 0.9 {(na+0.75)*t} 0.9
++ {(na+0.75)*t+tr} {0.9-ub/2} {(na+1.75)*t+o1} {0.9-ub/2} {(na+1.75)*t+o1+tr} 0.4)
 rinn    inns  inn 50
 vrange  ranges 0 {vdd*range}
 rrange  ranges range 50
@@ -85,6 +83,7 @@ cvon    von 0 20f
 
 .control
 set num_threads=1
+set na = 30
 let k = 0.421
 
 * ---------------------------------------------------------------- nominal clock
@@ -93,8 +92,8 @@ let t = 1/30e6
 let half = v(vdd)[0]/2
 let x1d = v(x1p) - v(x1n)
 let wd = v(xdut.wp) - v(xdut.wn)
-let td6 = 6.2*t
-let td7 = 7.2*t
+let td6 = ($na+0.2)*t
+let td7 = ($na+1.2)*t
 meas tran ta0 when v(ph1)=half rise=1 td=$&td6
 meas tran ta1 when v(ph1)=half fall=1 td=$&td6
 meas tran tb0 when v(ph1)=half rise=1 td=$&td7
@@ -111,6 +110,12 @@ meas tran wb0 find wd at=$&tb0
 meas tran xb1 find x1d at=$&tb1
 meas tran wb1 find wd at=$&tb1
 meas tran xb2 find x1d at=$&tb2
+let x1c = (v(x1p) + v(x1n))/2 - 0.9
+let wc = (v(xdut.wp) + v(xdut.wn))/2 - 0.9
+meas tran x1cm find x1c at=$&ta0
+meas tran wcm find wc at=$&ta0
+let cm_mv = 1000*max(abs(x1cm), abs(wcm))
+echo "output common mode off VCM before the steps: $&cm_mv mV"
 let valid_ns = (tv - tp)*1e9
 let wfs = wb1/k
 echo "valid after PH2 falls: $&valid_ns ns, w(7) = $&wfs FS"
@@ -132,7 +137,7 @@ let t = 1/30e6
 let half = v(vdd)[0]/2
 let x1d = v(x1p) - v(x1n)
 let wd = v(xdut.wp) - v(xdut.wn)
-let td6 = 6.2*t
+let td6 = ($na+0.2)*t
 meas tran tl when v(ph1)=half fall=1 td=$&td6
 meas tran xl find x1d at=$&tl
 meas tran wl find wd at=$&tl
@@ -148,7 +153,7 @@ let t = 1/30e6
 let half = v(vdd)[0]/2
 let x1d = v(x1p) - v(x1n)
 let wd = v(xdut.wp) - v(xdut.wn)
-let td7 = 7.2*t
+let td7 = ($na+1.2)*t
 meas tran tl when v(ph1)=half fall=1 td=$&td7
 meas tran xl find x1d at=$&tl
 meas tran wl find wd at=$&tl
@@ -163,7 +168,7 @@ run
 let t = 1/30e6
 let half = v(vdd)[0]/2
 let x1d = v(x1p) - v(x1n)
-let td7 = 7.2*t
+let td7 = ($na+1.2)*t
 meas tran tb1 when v(ph1)=half fall=1 td=$&td7
 meas tran tl when v(ph2)=half fall=1 td=$&tb1
 meas tran xl find x1d at=$&tl
