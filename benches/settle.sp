@@ -20,7 +20,7 @@
 .param t       = {1/fs}
 .param tr      = 0.3n
 .param ub      = {-0.474 + 0.474*range}
-.param na      = 30
+.param na      = 15
 .param s1      = 0
 .param s2      = 0
 .param s3      = 0
@@ -83,7 +83,7 @@ cvon    von 0 20f
 
 .control
 set num_threads=1
-set na = 30
+set na = 15
 let k = 0.421
 
 * ---------------------------------------------------------------- nominal clock

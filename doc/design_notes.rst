@@ -150,6 +150,51 @@ that showed them.
    the second pole near the 430 MHz crossover are the likely causes. It is
    open against the 5 % target.
 
+5.7 Gain at the top of the swing
+   With the top sources at L = 1 um, the source and its cascode shared
+   0.44 V at ss_cold, and near a 1.26 V output their output conductance
+   reached 0.2 to 0.3 mS, which gave 50 to 53 dB at the edges of the
+   +-0.36 V range (scratch DC sweep, ss_cold, schematic). The top sources
+   went to 960/2 um with low-voltage cascode biases, which lifted the edges
+   to 60 to 62.6 dB. The 66 dB aim needs gain boosting or less output
+   current and is not reached.
+
+5.8 Input pair against loop speed
+   A 400/1 um input pair put about 2 pF of gate on the virtual grounds and
+   slowed every loop. 280/0.7 um read 0.75 to 0.86 % ringing error at fs/4,
+   200/0.5 um read 0.59 % but cost 1.5 dB of gain and left 50.6 degrees in
+   the worst network, and 240/0.6 um was kept at 0.61 to 0.68 % (ring bench,
+   schematic, three corners).
+
+5.9 Folding-node pole
+   A 240/1 um NMOS cascode put the folding-node pole low enough to leave
+   56.6 degrees. It went to 168/0.7 um.
+
+5.10 CMFB sink capacitance
+   A 480/2 um CMFB sink put 5 to 11 pF on CMC, so each refresh corrected
+   only a few percent of the error. The CMFB share went to 150/1 um, about a
+   third of the sink current.
+
+5.11 Slow bias start-up
+   Start-up took 80 to 101 cycles because a 25 uA VBN copy charged about
+   50 pF of sink gates and a 60 uA VBP diode about 180 pF of PMOS gates.
+   VBN now comes from a 1/8 copy of the OTA (76 uA) and VBP from 120 uA,
+   which gave 24 to 52 cycles (startup bench, schematic).
+
+5.12 Replica offset
+   A VBN copy that carried the tail current at the top source's drain
+   voltage gave 15 to 23 mV of output common-mode offset, because the real
+   tail sits 0.4 V lower and carries 4 to 7 % more. The half-circuit replica
+   with its input device at VCMI brought the offset to 3.7 mV or less.
+
+5.13 Common-mode lock-up after reset at ss_cold
+   During reset the CMFB pulled the outputs to 0.5 to 0.6 V against the
+   reset switches. After release, the output common-mode recovery pumped the
+   input common mode to 0.8 V through Ci and the branch capacitors, the
+   tail entered triode at 1.7 V, and a CMFB with 20 % authority could not
+   pull it back (settle bench, 2.8 %). The CMFB share was raised to a third
+   and VCMI lowered to about 0.4 V.
+
 6. Verification flow
 --------------------
 
