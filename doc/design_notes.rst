@@ -83,6 +83,15 @@ that showed them.
    virtual-ground switches on each C1 half, in place of two and two, gave
    0.52 %, so the rest is OTA1 (section 5).
 
+4.6 Common-mode transient inside the settling steps
+   With the replica-biased OTA and only four cycles between the reset and
+   the steps, INT2 in PH1 read 0.93 % at range 0 (settle bench, ss_cold,
+   schematic), because the output common mode was still recovering from the
+   reset and moved between the nominal and the extended runs. The bench now
+   idles for 15 cycles first. The worst step then read 0.29 % (INT1 in PH2,
+   range 1) against 0.29 % after 30 idle cycles, and the run takes 11
+   minutes a range.
+
 4.5 Quantizer wire loads
    Estimated wire loads on the clock phases, CKQ and the quantizer nets
    slowed the 10 mV decisions by 0.31 to 0.55 ns, to 2.60 ns from PH2 to
