@@ -79,9 +79,9 @@ C {devices/lab_pin.sym} 220 -420 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 220 -390 220 -360 {lab=PBX}
 N 220 -360 220 -330 {lab=PBX}
 C {devices/lab_pin.sym} 220 -360 2 0 {name=l7 sig_type=std_logic lab=PBX}
-T {520/1, cascode at its density} 240 -320 0 0 0.2 0.2 {}
+T {520/2, cascode at its density} 240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M3
-L=1
+L=2
 W=520
 nf=52
 mult=1
@@ -140,9 +140,9 @@ C {devices/lab_pin.sym} 420 -420 2 0 {name=l14 sig_type=std_logic lab=VDD}
 N 420 -390 420 -360 {lab=PTX}
 N 420 -360 420 -330 {lab=PTX}
 C {devices/lab_pin.sym} 420 -360 2 0 {name=l15 sig_type=std_logic lab=PTX}
-T {130/1, cascode density} 440 -320 0 0 0.2 0.2 {}
+T {130/2, cascode density} 440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6
-L=1
+L=2
 W=130
 nf=13
 mult=1
@@ -262,9 +262,9 @@ C {devices/lab_pin.sym} 820 -420 2 0 {name=l30 sig_type=std_logic lab=VDD}
 N 820 -390 820 -360 {lab=RPX}
 N 820 -360 820 -330 {lab=RPX}
 C {devices/lab_pin.sym} 820 -360 2 0 {name=l31 sig_type=std_logic lab=RPX}
-T {120/1} 720 -340 0 0 0.2 0.2 {}
+T {120/2} 720 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M12
-L=1
+L=2
 W=120
 nf=12
 mult=1
@@ -282,11 +282,11 @@ C {devices/lab_pin.sym} 820 -300 2 0 {name=l33 sig_type=std_logic lab=VDD}
 N 820 -270 820 0 {lab=VBN}
 N 820 0 820 120 {lab=VBN}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l34 sig_type=std_logic lab=VBN}
-T {tail half 210/2} 940 -460 0 0 0.2 0.2 {}
+T {tail half 230/2} 940 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -420 0 0 {name=M17
 L=2
-W=210
-nf=21
+W=230
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -343,9 +343,9 @@ N 820 225 820 270 {lab=RNX}
 C {devices/lab_pin.sym} 820 225 2 0 {name=l37 sig_type=std_logic lab=RNX}
 T {fixed sink over 8} 720 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M14
-L=2
-W=75
-nf=8
+L=1
+W=37.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

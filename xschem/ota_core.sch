@@ -30,12 +30,12 @@ N 340 500 800 500 {lab=VSS}
 N 800 500 920 500 {lab=VSS}
 N 920 500 1040 500 {lab=VSS}
 C {devices/lab_pin.sym} 100 500 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {tail, four of 840/2, 0.78 mA} 330 -560 0 0 0.2 0.2 {}
+T {tail, four of 920/2, 0.95 mA} 330 -560 0 0 0.2 0.2 {}
 T {L 2 as the VBP diode, so the tail copies it exactly} 330 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 -420 0 0 {name=M1
 L=2
-W=840
-nf=84
+W=920
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,8 +48,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 490 -420 0 0 {name=M2
 L=2
-W=840
-nf=84
+W=920
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,8 +62,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 610 -420 0 0 {name=M3
 L=2
-W=840
-nf=84
+W=920
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,8 +76,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 730 -420 0 0 {name=M4
 L=2
-W=840
-nf=84
+W=920
+nf=46
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ N 510 -350 630 -350 {lab=TAIL}
 N 630 -350 640 -350 {lab=TAIL}
 N 640 -350 750 -350 {lab=TAIL}
 C {devices/lab_pin.sym} 570 -350 3 0 {name=l11 sig_type=std_logic lab=TAIL}
-T {input pair 240/0.6, gm near 4 mS at 0.39 mA} 390 -200 0 0 0.2 0.2 {}
+T {input pair 240/0.6, gm near 4.2 mS at 0.48 mA} 390 -200 0 0 0.2 0.2 {}
 T {L 0.6 trades drain conductance against gate load} 390 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -250 0 0 {name=M5
 L=0.6
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 500 -250 2 0 {name=l14 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 640 -250 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 N 500 -220 500 60 {lab=FOLDN}
 N 640 -220 640 60 {lab=FOLDP}
-T {top source 960/2, 0.22 mA} 40 -460 0 0 0.2 0.2 {}
+T {top source 960/2, 0.23 mA} 40 -460 0 0 0.2 0.2 {}
 T {wide and long: 0.2 V at 1.7 V supply} 40 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M7
 L=2
 W=960
-nf=96
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,7 +167,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -420 0 1 {name=M8
 L=2
 W=960
-nf=96
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -190,12 +190,13 @@ C {devices/lab_pin.sym} 220 -360 2 0 {name=l38 sig_type=std_logic lab=PSN}
 N 920 -390 920 -360 {lab=PSP}
 N 920 -360 920 -330 {lab=PSP}
 C {devices/lab_pin.sym} 920 -360 0 0 {name=l39 sig_type=std_logic lab=PSP}
-T {PMOS cascode 960/1} 40 -320 0 0 0.2 0.2 {}
+T {PMOS cascode 960/2} 40 -320 0 0 0.2 0.2 {}
 T {low overdrive for the 1.26 V top of swing} 40 -300 0 0 0.2 0.2 {}
+T {L 2 for output resistance} 40 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M9
-L=1
+L=2
 W=960
-nf=96
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,9 +208,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -300 0 1 {name=M10
-L=1
+L=2
 W=960
-nf=96
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -278,13 +279,15 @@ N 920 60 800 60 {lab=FOLDP}
 N 800 60 800 120 {lab=FOLDP}
 N 800 60 640 60 {lab=FOLDP}
 C {devices/lab_pin.sym} 640 60 3 0 {name=l41 sig_type=std_logic lab=FOLDP}
-T {fixed sink 600/2} 40 220 0 0 0.2 0.2 {}
+T {fixed sink 300/1, short:} 40 220 0 0 0.2 0.2 {}
+T {less channel charge} 40 240 0 0 0.2 0.2 {}
+T {on the folding node} 40 260 0 0 0.2 0.2 {}
 T {CMFB sink 150/1, a third of the fold current} 360 220 0 0 0.2 0.2 {}
 T {enough range to pull the outputs back after reset} 360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M13
-L=2
-W=600
-nf=60
+L=1
+W=300
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -324,9 +327,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 150 0 1 {name=M16
-L=2
-W=600
-nf=60
+L=1
+W=300
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
