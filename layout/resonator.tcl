@@ -2,9 +2,8 @@
 # resonator.tcl: Magic layout of the resonator and its OTA
 # ===========================================================================
 
-set root    [expr {[info exists env(ROOT)] ? $env(ROOT) : [file dirname [file dirname [file normalize [info script]]]]}]
-set netdir  $root/build/netlist
-set outdir  $root/build/layout
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set outdir $root/build/layout
 file mkdir $outdir
 cd $outdir
 file delete {*}[glob -nocomplain *.mag *.ext *.gds]
@@ -12,15 +11,19 @@ snap internal
 drc off
 
 # ---------------------------------------------------------------- geometry, um
-set rail_pitch   0.6
-set bus_pitch    2.0
-set link_pitch   1.0
-set track_pitch  1.0
-set device_gap   1.7
-set cell_gap     1.0
-set unit_pitch   8.1
-set plate_half   2.7
-set channel_edge 2.4
+set rail_pitch  0.6
+set device_gap  1.7
+set cell_gap    1.0
+set link_pitch  1.0
+set unit_pitch  8.1
+set band        18.0
+set stub_pitch  0.9
+set trunk_pitch 1.0
+set line_pitch  0.8
+
+# Metal4 bus slots of a band, clear of the via4 landings at +-1.6
+set lower_slots {-3.0 -3.8 -4.6 -5.4 -6.2 -7.0 -7.8 -8.6 -0.4 0.4}
+set upper_slots {3.0 3.8 4.6 5.4 6.2 7.0 7.8 8.6}
 
 # ---------------------------------------------------------------- drawing
 proc grid {x} { expr {round($x * 200)} }
@@ -32,13 +35,13 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {layer x y} {
-    set half [dict get {via1 0.13 via2 0.14 via3 0.2} $layer]
+    set half [dict get {via1 0.13 via2 0.14 via3 0.2 via4 0.6} $layer]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orient ""}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    getcell $cell {*}$orient child 0 0 parent [grid $x] [grid $y]
 }
 
 proc measure {layer x1 y1 x2 y2} {
@@ -56,58 +59,10 @@ proc unique {items} {
     return $out
 }
 
-# ---------------------------------------------------------------- netlists
-# instance lines of one subcircuit: name, nets, model, parameters
-proc subckt {file name} {
-    set text [read [open $file]]
-    regsub -all {\n\+} $text { } text
-    regsub -all {'[^']*'} $text {0} text
-    set inside 0
-    set elements {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
-            set ports [lrange $words 2 end]
-            set inside 1
-        } elseif {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
-            break
-        } elseif {$inside && [string match {[xX]*} [lindex $words 0]]} {
-            set nets {}
-            set params {}
-            foreach word [lrange $words 1 end] {
-                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                    dict set params [string tolower $key] $value
-                } else {
-                    lappend nets $word
-                }
-            }
-            set model [lindex $nets end]
-            lappend elements [list [string range [lindex $words 0] 1 end] [lrange $nets 0 end-1] $model $params]
-        }
-    }
-    return [list $ports $elements]
-}
-
-# one row entry per drawn device: model w l nf and nets d g s b (a MIM: top bottom)
-proc devices {elements} {
+# table rows {count model w l nf nets...} to one entry per drawn device
+proc expand {rows} {
     set out {}
-    foreach e $elements {
-        lassign $e name nets model params
-        regsub {^sky130_fd_pr__} $model {} model
-        if {$model eq "cap_mim_m3_1"} {
-            dict set out $name [list [list $model 5 5 1 {*}$nets]]
-            continue
-        }
-        set nf [dict get $params nf]
-        set w  [expr {[dict get $params w] / double($nf)}]
-        set l  [dict get $params l]
-        # short gates get single fingers, because the kit staggers their contacts
-        if {$l < 0.26 && $nf > 1} {
-            dict set out $name [lrepeat $nf [list $model $w $l 1 {*}$nets]]
-        } else {
-            dict set out $name [list [list $model $w $l $nf {*}$nets]]
-        }
-    }
+    foreach r $rows { lappend out {*}[lrepeat [lindex $r 0] [lrange $r 1 end]] }
     return $out
 }
 
@@ -248,10 +203,39 @@ proc row {cell entries ports} {
     return $cell
 }
 
-# ---------------------------------------------------------------- stacked cells
-# Rows on top of each other, nets of several rails joined by metal3 links on
-# the west side; ports are labelled at the east end.
-proc stack {cell rows ports} {
+# ================================================================ leaf cells
+# ports, then devices: count, model, finger width, length, fingers, d g s b
+set leaf {
+    swn   {A B G VSS}         {{1 nfet_01v8_lvt 4    0.15 1 A G B VSS}}
+    swp   {A B GB VDD}        {{1 pfet_01v8_lvt 5    0.35 2 B GB A VDD}}
+    swt   {A B G GB VDD VSS}  {{1 pfet_01v8_lvt 5    0.35 2 B GB A VDD}
+                               {1 nfet_01v8_lvt 5    0.15 1 A G B VSS}}
+    inv   {A Y VDD VSS}       {{2 pfet_01v8     3.5  0.15 1 Y A VDD VDD}
+                               {2 nfet_01v8     1.25 0.15 1 Y A VSS VSS}}
+    nand2 {A B Y VDD VSS}     {{2 pfet_01v8     3.25 0.15 1 Y A VDD VDD}
+                               {2 pfet_01v8     3.25 0.15 1 Y B VDD VDD}
+                               {2 nfet_01v8     2    0.15 1 Y A X VSS}
+                               {2 nfet_01v8     2    0.15 1 X B VSS VSS}}
+    nand3 {A B C Y VDD VSS}   {{2 pfet_01v8     3.5  0.15 1 Y A VDD VDD}
+                               {2 pfet_01v8     3.5  0.15 1 Y B VDD VDD}
+                               {2 pfet_01v8     3.5  0.15 1 Y C VDD VDD}
+                               {2 nfet_01v8     3    0.15 1 Y A X1 VSS}
+                               {2 nfet_01v8     3    0.15 1 X1 B X2 VSS}
+                               {2 nfet_01v8     3    0.15 1 X2 C VSS VSS}}
+    nor2  {A B Y VDD VSS}     {{2 pfet_01v8     6    0.15 1 X A VDD VDD}
+                               {2 pfet_01v8     6    0.15 1 Y B X VDD}
+                               {1 nfet_01v8     2.5  0.15 1 Y A VSS VSS}
+                               {1 nfet_01v8     2.5  0.15 1 Y B VSS VSS}}
+}
+foreach {cell ports rows} $leaf {
+    set leaf_ports($cell) $ports
+    row $cell [expand $rows] $ports
+}
+
+# ================================================================ OTA
+# Interim cell, drawn as stacked rows; its ports follow the agreed interface
+# (inputs and outputs on the east side, the rest on the west side).
+proc stack {cell rows ports east_ports} {
     global pins extent cell_gap link_pitch span
     load $cell
     set y 0.0
@@ -268,9 +252,8 @@ proc stack {cell rows ports} {
         set y [expr {$oy + $y2 + $cell_gap}]
     }
     set west 0.0
-    set links [lsort -unique [lmap r $rails {lindex $r 0}]]
     set k 0
-    foreach net $links {
+    foreach net [lsort -unique [lmap r $rails {lindex $r 0}]] {
         set ys [lmap r [lsearch -all -inline -index 0 $rails $net] {lindex $r 1}]
         if {[llength $ys] < 2} continue
         set lx [expr {-2.0 - $k * $link_pitch}]
@@ -284,411 +267,438 @@ proc stack {cell rows ports} {
         }
         incr k
     }
-    set pins($cell) {}
-    foreach r $rails {
-        lassign $r net ry x1 x2
-        if {$net ni $ports || [dict exists $pins($cell) $net]} continue
-        rect metal2 $x2 [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
-        rect metal2 [expr {$east - 0.3}] [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
-        label $net e metal2
-        dict set pins($cell) $net $ry
-    }
     set index 1
     foreach net $ports {
-        if {[dict exists $pins($cell) $net]} {
-            select clear
-            findlabel $net
-            port make $index
+        lassign [lsearch -inline -index 0 $rails $net] - ry x1 x2
+        if {$net in $east_ports} {
+            rect metal2 $x2 [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
+            box values [grid [expr {$east - 0.3}]] [grid [expr {$ry - 0.15}]] [grid $east] [grid [expr {$ry + 0.15}]]
+        } else {
+            rect metal2 $west [expr {$ry - 0.15}] $x1 [expr {$ry + 0.15}]
+            box values [grid $west] [grid [expr {$ry - 0.15}]] [grid [expr {$west + 0.3}]] [grid [expr {$ry + 0.15}]]
         }
+        label $net [expr {$net in $east_ports ? "e" : "w"}] metal2
+        port make $index
         incr index
     }
-    set extent($cell) [list $west 0 $east [expr {$y - $cell_gap}]]
 }
 
-# ================================================================ leaf cells
-foreach cell {swn swp swt inv nand2 nand3 nor2} {
-    lassign [subckt $netdir/$cell.spice $cell] ports elements
-    row $cell [concat {*}[dict values [devices $elements]]] $ports
-}
-
-# ================================================================ OTA
-# Input pair split into single fingers, ABBA along the row, with a dummy at
-# each end; every other device keeps its fingers together.
-set ota_pair {M1 M2}
-set ota_rows {
-    {pair M3}
-    {M4 M6 M7 M5}
-    {M15 M17 M19 M21 M23 M25 M27 M29 M31 M33 M14 M16 M18 M20 M22 M24 M26 M28 M30 M32}
-    {M10 M8 M12 M13 M9 M11}
-    {C1 C3 C5 C7 C8 C6 C4 C2}
-}
-
-lassign [subckt $netdir/ota.spice ota] ota_ports ota_elements
-set ota_devices [devices $ota_elements]
-set ota_placed {}
-set k 0
-foreach names $ota_rows {
-    set entries {}
-    foreach name $names {
-        if {$name eq "pair"} {
-            lassign $ota_pair a b
-            set fingers_a {}
-            set fingers_b {}
-            foreach e [dict get $ota_devices $a] {
-                lassign $e model w l nf
-                for {set i 0} {$i < $nf} {incr i} { lappend fingers_a [list $model $w $l 1 {*}[lrange $e 4 end]] }
-            }
-            foreach e [dict get $ota_devices $b] {
-                lassign $e model w l nf
-                for {set i 0} {$i < $nf} {incr i} { lappend fingers_b [list $model $w $l 1 {*}[lrange $e 4 end]] }
-            }
-            set tail [lindex $fingers_a 0 7]
-            set dummy [lreplace [lindex $fingers_a 0] 4 7 $tail $tail $tail $tail]
-            lappend entries $dummy
-            foreach fa $fingers_a fb $fingers_b i [lsearch -all $fingers_a *] {
-                if {$i % 2} { lappend entries $fb $fa } else { lappend entries $fa $fb }
-            }
-            lappend entries $dummy
-            lappend ota_placed $a $b
-        } else {
-            lappend entries {*}[dict get $ota_devices $name]
-            lappend ota_placed $name
-        }
+proc draw_ota {} {
+    global ota_ports
+    # input pair split into single fingers, ABBA, with a dummy at each end
+    set pair [list {pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL TAIL}]
+    for {set i 0} {$i < 10} {incr i} {
+        set a {pfet_01v8_lvt 10 0.5 1 FOLDN INP TAIL TAIL}
+        set b {pfet_01v8_lvt 10 0.5 1 FOLDP INN TAIL TAIL}
+        lappend pair {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
     }
-    lappend ota_cells [row ota_row[incr k] $entries {}]
+    lappend pair {pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL TAIL}
+    set rows [list [concat $pair [expand {
+        {1 pfet_01v8_lvt 10  0.5  22 TAIL VBP VDD VDD}}]] [expand {
+        {1 pfet_01v8_lvt 10  1    12 PSP VBP VDD VDD}
+        {1 pfet_01v8_lvt 10  1    12 OUTP VBPC PSP VDD}
+        {1 pfet_01v8_lvt 10  1    12 OUTN VBPC PSN VDD}
+        {1 pfet_01v8_lvt 10  1    12 PSN VBP VDD VDD}}] [expand {
+        {1 pfet_01v8     1   0.15 1  PH1B PH1 VDD VDD}
+        {1 pfet_01v8     1   0.15 1  PH2B PH2 VDD VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  LRP PH1B VCM VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  LRN PH1B VCM VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  LRP PH2B OUTP VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  LRN PH2B OUTN VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  RRP PH1B VBN VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  RRN PH1B VBN VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  RRP PH2B CMC VDD}
+        {1 pfet_01v8_lvt 0.5 0.35 1  RRN PH2B CMC VDD}
+        {1 nfet_01v8     0.5 0.15 1  PH1B PH1 VSS VSS}
+        {1 nfet_01v8     0.5 0.15 1  PH2B PH2 VSS VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  LRP PH1 VCM VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  LRN PH1 VCM VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  LRP PH2 OUTP VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  LRN PH2 OUTN VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  RRP PH1 VBN VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  RRN PH1 VBN VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  RRP PH2 CMC VSS}
+        {1 nfet_01v8_lvt 0.5 0.15 1  RRN PH2 CMC VSS}}] [expand {
+        {1 nfet_01v8     5   1    18 FOLDP VBN VSS VSS}
+        {1 nfet_01v8     10  1    6  OUTP VBNC FOLDP VSS}
+        {1 nfet_01v8     5   1    14 FOLDP CMC VSS VSS}
+        {1 nfet_01v8     5   1    14 FOLDN CMC VSS VSS}
+        {1 nfet_01v8     10  1    6  OUTN VBNC FOLDN VSS}
+        {1 nfet_01v8     5   1    18 FOLDN VBN VSS VSS}}] [expand {
+        {2 cap_mim_m3_1  5   5    1  CMC OUTP}
+        {2 cap_mim_m3_1  5   5    1  CMC OUTN}
+        {2 cap_mim_m3_1  5   5    1  RRP LRP}
+        {2 cap_mim_m3_1  5   5    1  RRN LRN}}]]
+    set k 0
+    set cells [lmap r $rows { row ota_row[incr k] $r {} }]
+    stack ota $cells $ota_ports {INP INN OUTP OUTN}
 }
-foreach name [dict keys $ota_devices] {
-    if {$name ni $ota_placed} { error "ota device $name is not placed" }
+
+set ota_ports {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
+draw_ota
+load ota
+select top cell
+set ota_box [lmap v [box values] {expr {$v / 200.0}}]
+foreach net $ota_ports {
+    select clear
+    box values 0 0 0 0
+    findlabel $net
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+    set ota_pad($net) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
-stack ota $ota_cells $ota_ports
 
 # ================================================================ capacitor arrays
-# Map letters name the plate nets (top, bottom). Each map is point-symmetric,
-# so every branch, both sides and both C1 halves share one centroid; a ring
-# of dummies is added around it.
+# Each row carries at most two branches, one per side; a row and its mirror
+# row hold the same branches point-symmetric, so every branch of an
+# integrator shares one centroid. D is a dummy unit, tied to VSS.
 set plates {
     I {g1a X1P}     i {g1b X1N}     A {ra0p la0p}   a {ra0n la0n}
     F {rc1fp lc1fp} f {rc1fn lc1fn} S {rc1sp lc1sp} s {rc1sn lc1sn}
     J {g2a wp}      j {g2b wn}      C {rc0p lc0p}   c {rc0n lc0n}
-    B {ra1p la1p}   b {ra1n la1n}   D {VSS VSS}
-}
-set int1_map {
-    fiSFIsfiSFIsfiSFI
-    fsIAiSaFsFaSiIAsf
-    fsAIiSaFsFaSiAIsf
-    IFSifsIFSifsIFSif
-}
-set int2_map {
-    jCJcjCJcjCJ
-    cjJCbcCjJBc
-    cBJjCcbCJjc
-    JCjcJCjcJCj
+    B {ra1p la1p}   b {ra1n la1n}
 }
 
-# Rows alternate their stubs, so a channel holds either top-plate tracks
-# (going west) or bottom-plate tracks (going east), each between VSS shields.
-proc array_rows {map} {
-    set width [expr {[string length [lindex $map 0]] + 2}]
-    set rows [list [string repeat D $width]]
-    foreach line [lreverse $map] { lappend rows "D${line}D" }
-    lappend rows [string repeat D $width]
+# rows from band 0 upwards
+set int1_rows {
+    DDDDDDDDDDDD
+    DDDAaDDaADDD
+    DfsfsfsfsfsD
+    DFSFSFSFSFSD
+    DIiIiIiIiIiD
+    DiIiIiIiIiID
+    DSFSFSFSFSFD
+    DsfsfsfsfsfD
+    DDDAaDDaADDD
+    DDDDDDDDDDDD
+}
+set int2_rows {
+    {}
+    DDDDDDDDDDDD
+    DDDDDBbDDDDD
+    DCcCcCcCcCcD
+    DJjJjJjJjJjD
+    DjJjJjJjJjJD
+    DcCcCcCcCcCD
+    DDDDDbBDDDDD
+    DDDDDDDDDDDD
+    {}
 }
 
-proc channel_nets {rows k} {
-    global plates
-    set side [expr {$k % 2}]
-    set nets {}
-    foreach r [list [expr {$k - 1}] $k] {
-        if {$r < 0 || $r >= [llength $rows]} continue
-        foreach letter [split [lindex $rows $r] {}] { lappend nets [lindex [dict get $plates $letter] [expr {1 - $side}]] }
+# ================================================================ switch bands
+# Switches per band, west to east, as cell and nets in port order. Every
+# band's nets run on metal4 slots to their trunks beside the arrays.
+set bands {
+    0 {
+        {4 swt lc1fp VCM PH2D PH2DB VDD VSS}  {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
+        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
+        {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
     }
-    set shielded VSS
-    foreach net [lsort -unique $nets] { if {$net ne "VSS"} { lappend shielded $net VSS } }
-    return $shielded
-}
-
-proc array_height {map} {
-    global plate_half channel_edge track_pitch
-    set rows [array_rows $map]
-    set h 0.0
-    for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set h [expr {$h + 2 * $channel_edge + ([llength [channel_nets $rows $k]] - 1) * $track_pitch}]
+    1 {
+        {1 swt la0p INP PH2D PH2DB VDD VSS}   {1 swp la0p VREFP dyn VDD}
+        {1 swn la0p VREFN dyb VSS}
+        {1 swt la0n INN PH2D PH2DB VDD VSS}   {1 swp la0n VREFP dybn VDD}
+        {1 swn la0n VREFN dy VSS}
     }
-    expr {$h + [llength $rows] * 2 * $plate_half}
-}
-
-proc array_width {map} {
-    global unit_pitch
-    expr {([string length [lindex $map 0]] + 1) * $unit_pitch + 6.86}
-}
-
-# draws units and stubs from (x0, y0) at the lower left; returns the tracks
-proc draw_array {map x0 y0 caps} {
-    global plates unit_pitch plate_half channel_edge track_pitch
-    upvar $caps pool
-    set rows [array_rows $map]
-    set y $y0
-    set centres {}
-    for {set k 0} {$k <= [llength $rows]} {incr k} {
-        set nets [channel_nets $rows $k]
-        set i 0
-        foreach net $nets {
-            dict set track $k $net [expr {$y + $channel_edge + $i * $track_pitch}]
-            incr i
-        }
-        set y [expr {$y + 2 * $channel_edge + ($i - 1) * $track_pitch}]
-        lappend centres [expr {$y + $plate_half}]
-        set y [expr {$y + 2 * $plate_half}]
+    2 {
+        {2 swt lc1fp VCM PH2D PH2DB VDD VSS}  {2 swt lc1fn VCM PH2D PH2DB VDD VSS}
+        {2 swt lc1sp VCM gl glb VDD VSS}      {2 swt lc1sn VCM gl glb VDD VSS}
+        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
     }
-    set reach {}
-    foreach line $rows cy [lrange $centres 0 end-1] r [lsearch -all $rows *] {
-        set up [expr {$r % 2 ? -1 : 1}]
-        foreach letter [split $line {}] c [lsearch -all [split $line {}] *] {
-            lassign [dict get $plates $letter] top bottom
-            if {$letter ne "D"} {
-                set key [list $top $bottom]
-                if {![dict exists $pool $key] || [dict get $pool $key] == 0} { error "no capacitor left for $key" }
-                dict incr pool $key -1
-            }
-            set cx [expr {$x0 + 3.43 + $c * $unit_pitch}]
-            place cap_mim_m3_1_5_5_1 $cx $cy
-
-            # top plate: metal4 off the plate, down to metal3 clear of the MIM
-            set tx [expr {$cx + ($r % 2 ? 0.0 : -2.0)}]
-            set ty [dict get $track [expr {$r + ($up > 0)}] $top]
-            rect metal4 [expr {$tx - 0.25}] [expr {$cy + $up * 2.0}] [expr {$tx + 0.25}] [expr {$cy + $up * 4.45}]
-            via via3 $tx [expr {$cy + $up * 4.15}]
-            rect metal3 [expr {$tx - 0.25}] [expr {$cy + $up * 3.9}] [expr {$tx + 0.25}] [expr {$ty + $up * 0.25}]
-            via via3 $tx $ty
-            dict set reach west $top $ty [expr {max($tx, [expr {[dict exists $reach west $top $ty] ? [dict get $reach west $top $ty] : $tx}])}]
-
-            # bottom plate: metal3 straight on
-            set bx [expr {$cx + ($r % 2 ? -1.5 : 1.5)}]
-            set by [dict get $track [expr {$r + ($up < 0)}] $bottom]
-            rect metal3 [expr {$bx - 0.25}] [expr {$cy - $up * 2.6}] [expr {$bx + 0.25}] [expr {$by - $up * 0.25}]
-            via via3 $bx $by
-            dict set reach east $bottom $by [expr {min($bx, [expr {[dict exists $reach east $bottom $by] ? [dict get $reach east $bottom $by] : $bx}])}]
-        }
+    3 {
+        {4 swn rc1fp g1b PH2 VSS}             {4 swn rc1fn g1a PH2 VSS}
+        {1 swn g1a VCMI rst VSS}              {1 swn g1b VCMI rst VSS}
+        {2 swn rc0p g2a PH1 VSS}              {2 swn rc0n g2b PH1 VSS}
+        {1 swn g2a VCMI rst VSS}              {1 swn g2b VCMI rst VSS}
     }
-    return $reach
+    4 {
+        {2 swt lc0p X1P PH2D PH2DB VDD VSS}   {1 swt X1P VCM rst rstn VDD VSS}
+        {2 swt lc1fp wp PH1D PH1DB VDD VSS}   {2 swt lc1sp wp gw gwn VDD VSS}
+        {1 swt wp VCM rst rstn VDD VSS}
+    }
+    5 {
+        {2 swt lc0n X1N PH2D PH2DB VDD VSS}   {1 swt X1N VCM rst rstn VDD VSS}
+        {2 swt lc1fn wn PH1D PH1DB VDD VSS}   {2 swt lc1sn wn gw gwn VDD VSS}
+        {1 swt wn VCM rst rstn VDD VSS}
+    }
+    6 {
+        {4 swn rc1sp g1b ggv VSS}             {4 swn rc1sn g1a ggv VSS}
+        {1 swn ra0p g1a PH1 VSS}              {1 swn ra0n g1b PH1 VSS}
+        {1 swn ra1p g2a PH1 VSS}              {1 swn ra1n g2b PH1 VSS}
+    }
+    7 {
+        {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
+        {2 swn rc1sp VCMI grv VSS}            {2 swn rc1sn VCMI grv VSS}
+    }
+    8 {
+        {1 swt la1p INP PH2D PH2DB VDD VSS}   {1 swp la1p VREFP dyn VDD}
+        {1 swn la1p VREFN dyb VSS}
+        {1 swt la1n INN PH2D PH2DB VDD VSS}   {1 swp la1n VREFP dybn VDD}
+        {1 swn la1n VREFN dy VSS}
+    }
+    9 {
+        {2 swt lc0p VCM PH1D PH1DB VDD VSS}   {2 swt lc0n VCM PH1D PH1DB VDD VSS}
+        {2 swn rc0p VCMI PH2 VSS}             {2 swn rc0n VCMI PH2 VSS}
+        {1 swn ra0p VCMI PH2 VSS}             {1 swn ra0n VCMI PH2 VSS}
+    }
+    gate0 {
+        {1 nand3 PH1D VALID Y dyn VDD VSS}    {1 inv dyn dy VDD VSS}
+        {1 nand3 PH1D VALID YB dybn VDD VSS}  {1 inv dybn dyb VDD VSS}
+        {1 inv RST_N rst VDD VSS}             {1 inv rst rstn VDD VSS}
+    }
+    gate1 {
+        {1 inv RANGE rb VDD VSS}              {1 nand2 PH1D RANGE gwn VDD VSS}
+        {1 inv gwn gw VDD VSS}                {1 nor2 PH2D rb glb VDD VSS}
+        {1 inv glb gl VDD VSS}                {1 nor2 PH1 rb grvb VDD VSS}
+        {1 inv grvb grv VDD VSS}              {1 nand2 PH2 RANGE ggvn VDD VSS}
+        {1 inv ggvn ggv VDD VSS}
+    }
 }
 
 # ================================================================ floorplan
-lassign [subckt $root/spice/resonator.spice resonator] ports elements
-foreach cell {swn swp swt inv nand2 nand3 nor2} {
-    set leaf_ports($cell) [lindex [subckt $netdir/$cell.spice $cell] 0]
-}
-set leaf_ports(ota) $ota_ports
+# Global lines run under the bands, the gates below them. West to east:
+# OTA1, INT1 array, trunks, switches, trunks, INT2 array, OTA2 (mirrored).
+set globals {VSS VDD VCM VCMI VREFP VREFN INP INN VBN VBNC VBP VBPC PH1 PH1B PH1D PH1DB
+             PH2 PH2B PH2D PH2DB Y YB VALID RANGE RST_N}
+set ports   {INP INN X1P X1N Y YB VALID RANGE RST_N VREFP VREFN VCM VCMI VBN VBNC VBP VBPC
+             PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB VDD VSS}
 
-# unit capacitors left to place, by plate nets
-set pool {}
-set top_nets {1 {} 2 {}}
-set bottom_nets {1 {} 2 {}}
-foreach e $elements {
-    lassign $e name nets model
-    if {$model ne "sky130_fd_pr__cap_mim_m3_1"} continue
-    dict incr pool $nets
-}
-foreach {letter pair} $plates {
-    if {$letter eq "D"} continue
-    set block [expr {[string first $letter [join $int1_map]] >= 0 ? 1 : 2}]
-    dict lappend top_nets $block [lindex $pair 0]
-    dict lappend bottom_nets $block [lindex $pair 1]
-}
+# trunk channels, in order from west to east
+set channel(o1) {VSS VDD PH2 PH1 VBPC VBP VBNC VBN VCM}
+set channel(w1) {g1a g1b X1P X1N}
+set channel(c1) {X1P X1N g1a g1b ra0p ra0n la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
+                 dyn dy dyb dybn rst rstn gw gwn gl glb grv ggv
+                 VALID Y YB RST_N RANGE INP INN VREFP VREFN VCM VCMI PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS}
+set channel(c2) {VSS g2a g2b wp wn ra1p ra1n la1p la1n rc0p rc0n lc0p lc0n}
+set channel(w2) {wn wp g2b g2a}
+set channel(o2) {VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
 
-# Columns: L holds the switches on the top-plate side and the OTA, R the
-# switches on the bottom-plate side and then the gates, G only buses. Every
-# switch of the netlist is placed, so the C1 bank switch counts follow it.
-foreach region {L1 R1 G1 L2 R2 G2} { set column($region) {} }
-foreach e $elements {
-    lassign $e name nets model
-    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} continue
-    set pinmap {}
-    foreach pin $leaf_ports($model) net $nets { lappend pinmap $pin $net }
-    if {$model eq "ota"} {
-        set region L[string index $name end]
-    } elseif {$model in {inv nand2 nand3 nor2}} {
-        set region R1
-    } else {
-        set a [lindex $nets 0]
-        set block [expr {$a in [dict get $top_nets 1] || $a in [dict get $bottom_nets 1] ? 1 : 2}]
-        set region [expr {$a in [dict get $top_nets $block] ? "L" : "R"}]$block
+set gate_y(gate0) 9.0
+set gate_y(gate1) [expr {9.0 + $band}]
+set line_y0 [expr {2 * $band + 1.0}]
+foreach net $globals i [lsearch -all $globals *] { set line_y($net) [expr {$line_y0 + $i * $line_pitch}] }
+set band_y0 [expr {$line_y0 + [llength $globals] * $line_pitch + 1.0}]
+for {set b 0} {$b < 10} {incr b} { set band_y($b) [expr {$band_y0 + ($b + 0.5) * $band}] }
+set centre_y [expr {$band_y0 + 5 * $band}]
+
+lassign $ota_box ota_x1 ota_y1 ota_x2 ota_y2
+set ota_w [expr {$ota_x2 - $ota_x1}]
+set ota_h [expr {$ota_y2 - $ota_y1}]
+set array_w [expr {11 * $unit_pitch + 6.86}]
+
+proc channel_at {name x0} {
+    global channel trunk_pitch trunk_x
+    foreach net $channel($name) i [lsearch -all $channel($name) *] {
+        set trunk_x($name,$net) [expr {$x0 + 0.5 + $i * $trunk_pitch}]
     }
-    lappend column($region) [list $model $pinmap]
-}
-foreach block {1 2} {
-    set column(L$block) [concat [lsearch -all -inline -index 0 $column(L$block) ota] \
-                                [lsearch -all -inline -not -index 0 $column(L$block) ota]]
+    expr {$x0 + [llength $channel($name)] * $trunk_pitch}
 }
 
-# bus nets of every region, the plate trunks nearest the array
-proc pin_region {region cell pin} {
-    if {[string index $region 0] ne "R" || ($cell in {swn swp swt} && $pin in {A B})} { return $region }
-    return G[string index $region 1]
+# band widths, from the cell slots
+proc slot_width {cell} {
+    global extent leaf_ports stub_pitch
+    lassign $extent($cell) x1 - x2
+    expr {max($x2 - $x1, [llength $leaf_ports($cell)] * $stub_pitch + 0.1) + 0.8}
 }
-foreach region {L1 R1 G1 L2 R2 G2} { set busnets($region) {} }
-foreach region {L1 R1 G1 L2 R2 G2} {
-    foreach item $column($region) {
-        dict for {pin net} [lindex $item 1] { lappend busnets([pin_region $region [lindex $item 0] $pin]) $net }
-    }
-}
-foreach block {1 2} {
-    set L [lsort -unique [concat $busnets(L$block) VSS]]
-    set busnets(L$block) [concat [lmap n $L { expr {$n in [dict get $top_nets $block] ? [continue] : $n} }] \
-                                 [dict get $top_nets $block]]
-    set R [lsort -unique [concat $busnets(R$block) VSS]]
-    set busnets(R$block) [concat [dict get $bottom_nets $block] \
-                                 [lmap n $R { expr {$n in [dict get $bottom_nets $block] ? [continue] : $n} }]]
-    set busnets(G$block) [lsort -unique $busnets(G$block)]
+set switch_w 0.0
+foreach b {0 1 2 3 4 5 6 7 8 9} {
+    set w 0.0
+    foreach item [dict get $bands $b] { set w [expr {$w + [lindex $item 0] * [slot_width [lindex $item 1]]}] }
+    set switch_w [expr {max($switch_w, $w)}]
 }
 
-# nets that cross regions run in two channels between the blocks
-set global_nets $ports
-foreach region {L1 R1 G1 L2 R2 G2} {
-    foreach net $busnets($region) {
-        if {$net in $global_nets} continue
-        foreach other {L1 R1 G1 L2 R2 G2} {
-            if {$other ne $region && $net in $busnets($other)} { lappend global_nets $net; break }
-        }
-    }
-}
-
-# ---------------------------------------------------------------- sizes
-proc column_size {items} {
-    global extent cell_gap
-    set width 0.0
-    set height [expr {-$cell_gap}]
-    foreach item $items {
-        lassign $extent([lindex $item 0]) x1 y1 x2 y2
-        set width  [expr {max($width, $x2 - $x1)}]
-        set height [expr {$height + $y2 - $y1 + $cell_gap}]
-    }
-    list $width $height
-}
-
-set spine_east [expr {[llength $global_nets] * $bus_pitch}]
-set channel_height [expr {([llength $global_nets] + 1) * $bus_pitch}]
-foreach net $global_nets i [lsearch -all $global_nets *] {
-    set spine($net)   [expr {0.5 + $i * $bus_pitch}]
-    set channel(B,$net) [expr {$bus_pitch + $i * $bus_pitch}]
-    set channel(A,$net) [expr {$channel_height + 2.0 + $bus_pitch + $i * $bus_pitch}]
-}
-
-set x_start [expr {$spine_east + 3.0}]
-foreach block {1 2} map [list $int1_map $int2_map] {
-    set x [expr {$x_start + [lindex [column_size $column(L$block)] 0]}]
-    set edge(L$block) $x
-    foreach net $busnets(L$block) { set busx(L$block,$net) [set x [expr {$x + $bus_pitch}]] }
-    set array_x($block) [expr {$x + 3.0}]
-    set x [expr {$array_x($block) + [array_width $map] + 1.0}]
-    foreach net $busnets(R$block) { set busx(R$block,$net) [set x [expr {$x + $bus_pitch}]] }
-    set edge(R$block) [expr {$x + 2.0}]
-    set x [expr {$edge(R$block) + [lindex [column_size $column(R$block)] 0]}]
-    foreach net $busnets(G$block) { set busx(G$block,$net) [set x [expr {$x + $bus_pitch}]] }
-    set edge(G$block) [expr {$x + 2.0}]
-}
-
-# block 2 is mirrored, so both OTAs and arrays sit next to the channels
-set bottom(1) [expr {2 * $channel_height + 5.0}]
-set top(2)    -3.0
+set x [channel_at o1 0.0]
+set ota1_x [expr {$x + 1.0}]
+set x [channel_at w1 [expr {$ota1_x + $ota_w + 1.5}]]
+set int1_x [expr {$x + 1.5}]
+set x [channel_at c1 [expr {$int1_x + $array_w + 1.5}]]
+set switch_x [expr {$x + 1.5}]
+set x [channel_at c2 [expr {$switch_x + $switch_w + 1.0}]]
+set int2_x [expr {$x + 1.5}]
+set x [channel_at w2 [expr {$int2_x + $array_w + 1.5}]]
+set ota2_x [expr {$x + 1.5}]
+set x [channel_at o2 [expr {$ota2_x + $ota_w + 1.0}]]
+set width [expr {$x + 0.5}]
+set ota_y [expr {max($band_y0, $centre_y - $ota_h / 2.0)}]
 
 # ================================================================ resonator
 load resonator
 
-proc connect {region net y xs} {
-    global busx use
-    set bx $busx($region,$net)
-    lassign $xs west east
-    if {$bx > $east} {
-        rect metal2 $east [expr {$y - 0.15}] [expr {$bx + 0.3}] [expr {$y + 0.15}]
-    } else {
-        rect metal2 [expr {$bx - 0.3}] [expr {$y - 0.15}] $west [expr {$y + 0.15}]
+# points where a trunk meets its lines, by channel and net
+proc hook {name net y layer} {
+    global trunk_x hooks
+    if {![info exists trunk_x($name,$net)]} { error "no trunk for $net in $name" }
+    set tx $trunk_x($name,$net)
+    switch $layer {
+        metal2 { via via2 $tx $y }
+        metal4 { via via3 $tx $y }
+        metal5 { via via4 $tx $y; via via3 $tx $y }
     }
-    via via2 $bx $y
-    lappend use($region,$net) $y
+    lappend hooks($name,$net) $y
+    return $tx
 }
 
-# cells stacked away from the channel against a column edge
-proc draw_column {region side} {
-    global column edge bottom top extent pins cell_gap
-    set up [expr {[string index $region 1] == 1}]
-    set y [expr {$up ? $bottom(1) : $top(2)}]
-    foreach item $column($region) {
-        lassign $item cell pinmap
-        lassign $extent($cell) x1 y1 x2 y2
-        set ox [expr {$side eq "east" ? $edge($region) - $x2 : $edge($region) - $x1}]
-        set oy [expr {$up ? $y - $y1 : $y - $y2}]
-        place $cell $ox $oy
-        dict for {pin net} $pinmap {
-            if {![dict exists $pins($cell) $pin]} continue
-            foreach ry [dict get $pins($cell) $pin] {
-                connect [pin_region $region $cell $pin] $net [expr {$oy + $ry}] [list [expr {$ox + $x1}] [expr {$ox + $x2}]]
+proc hline {layer x1 x2 y half} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# ---------------------------------------------------------------- arrays
+# top plates by via4 to metal5 tracks at +-1.6, bottom plates by via2 to
+# metal2 tracks at -+0.8 under the plates, dummies to the VSS track at 0
+load resonator
+set unit [device cap_mim_m3_1 5 5 1]
+load resonator
+
+proc draw_array {rows x0 west east} {
+    global plates unit_pitch band_y unit
+    foreach line $rows b [lsearch -all $rows *] {
+        if {$line eq ""} continue
+        set y $band_y($b)
+        set letters [unique [lsearch -all -inline -not [split $line {}] D]]
+        foreach letter $letters top [lrange {1.6 -1.6} 0 [llength $letters]-1] bottom {-0.8 0.8} {
+            if {$letter eq ""} continue
+            lassign [dict get $plates $letter] tnet bnet
+            dict set tracks $tnet [list metal5 [expr {$y + $top}]]
+            dict set tracks $bnet [list metal2 [expr {$y + $bottom}]]
+            dict set offsets $letter [list $top $bottom]
+        }
+        foreach letter [split $line {}] c [lsearch -all [split $line {}] *] {
+            set cx [expr {$x0 + 3.43 + $c * $unit_pitch}]
+            place $unit $cx $y
+            if {$letter eq "D"} {
+                rect metal4 [expr {$cx + 1.0}] [expr {$y - 0.4}] [expr {$cx + 3.2}] [expr {$y + 0.4}]
+                via via2 [expr {$cx + 2.35}] $y
+            } else {
+                lassign [dict get $offsets $letter] top bottom
+                via via4 [expr {$cx - 0.73}] [expr {$y + $top}]
+                via via2 [expr {$cx + 2.35}] [expr {$y + $bottom}]
             }
         }
-        set y [expr {$up ? $oy + $y2 + $cell_gap : $oy + $y1 - $cell_gap}]
+
+        # tracks run to the trunks on either side
+        set x1 $x0
+        set x2 [expr {$x0 + [string length $line] * $unit_pitch}]
+        dict set tracks VSS [list metal2 $y]
+        dict for {net track} $tracks {
+            lassign $track layer ty
+            set half [expr {$layer eq "metal5" ? 0.8 : 0.15}]
+            set ends [list $x1 $x2]
+            foreach side [list $west $east] {
+                if {$net in $::channel($side)} { lappend ends [hook $side $net $ty $layer] }
+            }
+            hline $layer [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $ty $half
+        }
+        unset tracks
     }
 }
+draw_array $int1_rows $int1_x w1 c1
+draw_array $int2_rows $int2_x c2 w2
 
-foreach block {1 2} map [list $int1_map $int2_map] {
-    draw_column L$block east
-    draw_column R$block west
-
-    # array tracks to their trunks
-    set y0 [expr {$block == 1 ? $bottom(1) : $top(2) - [array_height $map]}]
-    set reach [draw_array $map $array_x($block) $y0 pool]
-    dict for {net ends} [dict get $reach west] {
-        dict for {y xe} $ends {
-            set bx $busx(L$block,$net)
-            rect metal4 [expr {$bx - 0.25}] [expr {$y - 0.25}] [expr {$xe + 0.25}] [expr {$y + 0.25}]
-            via via3 $bx $y
-            lappend use(L$block,$net) $y
+# ---------------------------------------------------------------- switches and gates
+proc draw_band {items x0 y} {
+    global extent pins leaf_ports stub_pitch lower_slots upper_slots channel trunk_x
+    set stubs {}
+    set x $x0
+    foreach item $items {
+        lassign $item count cell
+        set nets [lrange $item 2 end]
+        lassign $extent($cell) cx1 - cx2
+        for {set i 0} {$i < $count} {incr i} {
+            set ox [expr {$x - $cx1}]
+            place $cell $ox $y
+            foreach pin $leaf_ports($cell) net $nets k [lsearch -all $leaf_ports($cell) *] {
+                set sx [expr {$x + 0.45 + $k * $stub_pitch}]
+                set ry [expr {$y + [lindex [dict get $pins($cell) $pin] 0]}]
+                if {$sx + 0.2 > $ox + $cx2} {
+                    rect metal2 [expr {$ox + $cx2 - 0.3}] [expr {$ry - 0.15}] [expr {$sx + 0.2}] [expr {$ry + 0.15}]
+                }
+                lappend stubs [list $net $sx $ry [expr {$pin in {G GB} || ($cell ni {swn swp swt} && $pin ni {Y VDD VSS})}]]
+            }
+            set x [expr {$x + [slot_width $cell]}]
         }
     }
-    dict for {net ends} [dict get $reach east] {
-        dict for {y xw} $ends {
-            set bx $busx(R$block,$net)
-            rect metal4 [expr {$xw - 0.25}] [expr {$y - 0.25}] [expr {$bx + 0.25}] [expr {$y + 0.25}]
-            via via3 $bx $y
-            lappend use(R$block,$net) $y
+
+    # gate nets take the upper slots, the rest the lower ones, then any left
+    set free(upper) $upper_slots
+    set free(lower) $lower_slots
+    foreach net [unique [lmap s $stubs {lindex $s 0}]] {
+        set gate [lsearch -exact -index 0 -inline [lsearch -all -inline -index 3 $stubs 1] $net]
+        set side [expr {$gate ne "" ? "upper" : "lower"}]
+        if {$free($side) eq ""} { set side [expr {$side eq "upper" ? "lower" : "upper"}] }
+        if {$free($side) eq ""} { error "band at $y has more nets than slots" }
+        dict set slots $net [lindex $free($side) 0]
+        set free($side) [lrange $free($side) 1 end]
+    }
+
+    foreach s $stubs {
+        lassign $s net sx ry
+        set by [expr {$y + [dict get $slots $net]}]
+        rect metal3 [expr {$sx - 0.25}] [expr {min($ry, $by) - 0.25}] [expr {$sx + 0.25}] [expr {max($ry, $by) + 0.25}]
+        via via2 $sx $ry
+        via via3 $sx $by
+        dict lappend reach $net $sx
+    }
+    dict for {net xs} $reach {
+        set by [expr {$y + [dict get $slots $net]}]
+        set ends $xs
+        set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best ""
+        foreach side {c1 c2} {
+            if {$net ni $channel($side)} continue
+            if {$best eq "" || abs($trunk_x($side,$net) - $mid) < abs($trunk_x($best,$net) - $mid)} { set best $side }
         }
+        if {$best ne ""} { lappend ends [hook $best $net $by metal4] }
+        hline metal4 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $by 0.2
     }
 }
-dict for {key count} $pool {
-    if {$count != 0} { error "capacitors $key: $count not placed" }
+foreach b {0 1 2 3 4 5 6 7 8 9} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
+foreach g {gate0 gate1} { draw_band [dict get $bands $g] 1.0 $gate_y($g) }
+
+# ---------------------------------------------------------------- OTAs
+# pads found from the cell labels; outputs and inputs face the array
+set ota_nets(1) {INP g1b INN g1a OUTP X1P OUTN X1N}
+set ota_nets(2) {INP g2b INN g2a OUTP wp OUTN wn}
+set ota_side(1) {w1 o1}
+set ota_side(2) {w2 o2}
+place ota [expr {$ota1_x - $ota_x1}] [expr {$ota_y - $ota_y1}]
+place ota [expr {$ota2_x + $ota_x2}] [expr {$ota_y - $ota_y1}] h
+foreach k {1 2} {
+    lassign $ota_side($k) inner outer
+    foreach port $ota_ports {
+        lassign $ota_pad($port) px py
+        set py [expr {$ota_y - $ota_y1 + $py}]
+        set px [expr {$k == 1 ? $ota1_x - $ota_x1 + $px : $ota2_x + $ota_x2 - $px}]
+        set net [expr {[dict exists $ota_nets($k) $port] ? [dict get $ota_nets($k) $port] : $port}]
+        set side [expr {[dict exists $ota_nets($k) $port] ? $inner : $outer}]
+        hline metal2 $px [hook $side $net $py metal2] $py 0.2
+    }
 }
 
-# ---------------------------------------------------------------- buses and channels
-foreach key [array names use] {
-    lassign [split $key ,] region net
-    set ys $use($key)
-    set bx $busx($key)
-    if {$net in $global_nets} {
-        set side [expr {[string index $region 1] == 1 ? "A" : "B"}]
-        set yc $channel($side,$net)
-        lappend ys $yc
-        via via3 $bx $yc
-        set reach_x [expr {[info exists channel_east($side,$net)] ? max($channel_east($side,$net), $bx) : $bx}]
-        set channel_east($side,$net) $reach_x
+# ---------------------------------------------------------------- trunks and lines
+foreach key [array names hooks] {
+    lassign [split $key ,] name net
+    set ys $hooks($key)
+    set tx $trunk_x($key)
+    if {$net in $globals} {
+        lappend ys $line_y($net)
+        via via2 $tx $line_y($net)
     }
-    rect metal3 [expr {$bx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-                [expr {$bx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect metal3 [expr {$tx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                [expr {$tx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
-foreach net $global_nets {
-    set sx $spine($net)
-    foreach side {A B} {
-        set east [expr {[info exists channel_east($side,$net)] ? $channel_east($side,$net) : $sx + 1.0}]
-        rect metal4 [expr {$sx - 0.25}] [expr {$channel($side,$net) - 0.25}] [expr {$east + 0.25}] [expr {$channel($side,$net) + 0.25}]
-        via via3 $sx $channel($side,$net)
-    }
-    rect metal3 [expr {$sx - 0.25}] [expr {$channel(B,$net) - 0.3}] [expr {$sx + 0.25}] [expr {$channel(A,$net) + 0.3}]
-}
+foreach net $globals { hline metal2 0.0 $width $line_y($net) 0.2 }
 
 # ---------------------------------------------------------------- ports
 set index 1
 foreach net $ports {
-    set sx $spine($net)
-    rect metal4 [expr {$sx - 0.25}] [expr {$channel(A,$net) - 0.25}] [expr {$sx + 0.25}] [expr {$channel(A,$net) + 0.25}]
-    label $net c metal4
+    if {$net in $globals} {
+        box values 0 [grid [expr {$line_y($net) - 0.2}]] [grid 0.4] [grid [expr {$line_y($net) + 0.2}]]
+        label $net w metal2
+    } else {
+        set tx $trunk_x(w1,$net)
+        set ty [lindex $hooks(w1,$net) 0]
+        box values [grid [expr {$tx - 0.25}]] [grid [expr {$ty - 0.25}]] [grid [expr {$tx + 0.25}]] [grid [expr {$ty + 0.25}]]
+        label $net c metal3
+    }
     port make $index
     incr index
 }
