@@ -21,9 +21,9 @@ set stub_pitch  0.9
 set trunk_pitch 1.0
 set line_pitch  0.8
 
-# Metal4 bus slots of a band, clear of the via4 landings at +-1.6
-set lower_slots {-3.0 -3.8 -4.6 -5.4 -6.2 -7.0 -7.8 -8.6 -0.4 0.4}
-set upper_slots {3.0 3.8 4.6 5.4 6.2 7.0 7.8 8.6}
+# Metal4 bus slots of a band, clear of the via4 landings at +-4.4
+set lower_slots {-0.4 -1.2 -2.0 -2.8 -5.6 -6.4 -7.2 -8.0}
+set upper_slots {0.4 1.2 2.0 2.8 5.6 6.4 7.2 8.0}
 
 # ---------------------------------------------------------------- drawing
 proc grid {x} { expr {round($x * 200)} }
@@ -542,8 +542,10 @@ proc hline {layer x1 x2 y half} {
 }
 
 # ---------------------------------------------------------------- arrays
-# top plates by via4 to metal5 tracks at +-1.6, bottom plates by via2 to
-# metal2 tracks at -+0.8 under the plates, dummies to the VSS track at 0
+# Top plates rise on metal4 stubs to metal5 tracks at +-4.4, clear of the
+# units, so the two top-plate nets of a row stay 7 um apart. Bottom plates
+# drop by via2 to metal2 tracks at -+0.8 under the plates, dummies to the
+# VSS track at 0.
 load resonator
 set unit [device cap_mim_m3_1 5 5 1]
 load resonator
@@ -554,7 +556,7 @@ proc draw_array {rows x0 west east} {
         if {$line eq ""} continue
         set y $band_y($b)
         set letters [unique [lsearch -all -inline -not [split $line {}] D]]
-        foreach letter $letters top [lrange {1.6 -1.6} 0 [llength $letters]-1] bottom {-0.8 0.8} {
+        foreach letter $letters top [lrange {4.4 -4.4} 0 [llength $letters]-1] bottom {-0.8 0.8} {
             if {$letter eq ""} continue
             lassign [dict get $plates $letter] tnet bnet
             dict set tracks $tnet [list metal5 [expr {$y + $top}]]
@@ -569,6 +571,8 @@ proc draw_array {rows x0 west east} {
                 via via2 [expr {$cx + 2.35}] $y
             } else {
                 lassign [dict get $offsets $letter] top bottom
+                set side [expr {$top > 0 ? 1 : -1}]
+                rect metal4 [expr {$cx - 1.33}] [expr {$y + $side * 1.5}] [expr {$cx - 0.13}] [expr {$y + $top + $side * 0.6}]
                 via via4 [expr {$cx - 0.73}] [expr {$y + $top}]
                 via via2 [expr {$cx + 2.35}] [expr {$y + $bottom}]
             }
@@ -585,7 +589,10 @@ proc draw_array {rows x0 west east} {
             foreach side [list $west $east] {
                 if {$net in $::channel($side)} { lappend ends [hook $side $net $ty $layer] }
             }
-            hline $layer [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $ty $half
+            # metal2 runs 0.3 um past its end vias for their enclosure
+            set over [expr {$layer eq "metal2" ? 0.3 : 0.0}]
+            hline $layer [expr {[tcl::mathfunc::min {*}$ends] - $over}] \
+                         [expr {[tcl::mathfunc::max {*}$ends] + $over}] $ty $half
         }
         unset tracks
     }
