@@ -233,107 +233,564 @@ foreach {cell ports rows} $leaf {
 }
 
 # ================================================================ OTA
-# Interim cell, drawn as stacked rows; its ports follow the agreed interface
-# (inputs and outputs on the east side, the rest on the west side).
-proc stack {cell rows ports east_ports} {
-    global pins extent cell_gap link_pitch span
-    load $cell
-    set y 0.0
-    set rails {}
-    set east 0.0
-    foreach r $rows {
-        lassign $extent($r) x1 y1 x2 y2
-        set oy [expr {$y - $y1}]
-        place $r 0 $oy
-        dict for {net ys} $pins($r) {
-            foreach ry $ys { lappend rails [list $net [expr {$oy + $ry}] {*}$span($r,$ry)] }
-        }
-        set east [expr {max($east, $x2)}]
-        set y [expr {$oy + $y2 + $cell_gap}]
+# Source and drain columns drop in metal1 to metal2 rails under each row,
+# gates rise to rails over it. Rails run out to metal3 trunks in a channel
+# on each side, bias and clock nets west, signal nets east.
+
+# ---------------------------------------------------------------- sizes, um
+# finger width, length, fingers of one device
+set ota_tail      {20   2    168}   ;# M1 to M4 together
+set ota_source    {20   2     48}   ;# M7, M8
+set ota_cascode   {20   1     48}   ;# M9, M10
+set ota_input     {10   0.7   28}   ;# M5, M6
+set ota_ncascode  {7    0.7   24}   ;# M11, M12
+set ota_cmsink    {10   1     15}   ;# M14, M15
+set ota_sink      {20   2     30}   ;# M13, M16
+
+# width, length
+set ota_nswitch   {0.5  0.15}
+set ota_pswitch   {0.5  0.35}
+set ota_ninverter {0.5  0.15}
+set ota_pinverter {1    0.15}
+
+set ota_mirror_rows  5
+set ota_cascode_rows 1
+set ota_sink_rows    2
+
+# ---------------------------------------------------------------- geometry, um
+set ota_row_gap     1.8
+set ota_segment_gap 1.0
+set ota_ring_gap    1.2
+set ota_block_gap   3.0
+set ota_cap_pitch   8.1
+
+set ota_west {VBP VBPC VBN VBNC VCM PH1 PH2 CMC LRP LRN RRP RRN PH1B PH2B VDD VSS}
+set ota_east {VSS VDD FOLDP FOLDN PSP PSN TAIL INN INP OUTN OUTP}
+
+# ---------------------------------------------------------------- device cells
+proc ota_width {net} { expr {$net in {VDD VSS} ? 0.8 : 0.3} }
+
+proc ota_mos {model w l nf} {
+    global ota_geometry
+    set name [string map {. p} "ota_${model}_${w}_${l}_$nf"]
+    if {[info exists ota_geometry($name)]} { return $name }
+    load $name
+    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
+    sky130::sky130_fd_pr__${model}_draw [sky130::sky130_fd_pr__${model}_check $p]
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+    lassign [measure [expr {[string index $model 0] eq "p" ? "pdiff" : "ndiff"}] $x1 $y1 $x2 $y2] - bottom
+    set pitch [expr {$l + 0.29}]
+    set gate  [expr {(0.5 - $nf / 2.0) * $pitch}]
+    lassign [measure metal1 [expr {$gate - 0.01}] 0 [expr {$gate + 0.01}] $y2] - - - pad
+    set ota_geometry($name) [list $pitch $bottom $pad]
+    return $name
+}
+
+# ---------------------------------------------------------------- patterns
+# Each unit is two fingers around one drain, the sources shared. A dummy
+# finger closes each end; its gate "=" is tied to its own columns.
+proc ota_units {units source letters} {
+    set columns [list $source $source]
+    set gates {=}
+    foreach unit $units {
+        lassign [dict get $letters $unit] drain gate
+        lappend columns $drain $source
+        lappend gates $gate $gate
     }
-    set west 0.0
-    set k 0
-    foreach net [lsort -unique [lmap r $rails {lindex $r 0}]] {
-        set ys [lmap r [lsearch -all -inline -index 0 $rails $net] {lindex $r 1}]
-        if {[llength $ys] < 2} continue
-        set lx [expr {-2.0 - $k * $link_pitch}]
-        set west [expr {min($west, $lx - 0.5)}]
-        rect metal3 [expr {$lx - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-                    [expr {$lx + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        foreach r [lsearch -all -inline -index 0 $rails $net] {
-            lassign $r - ry x1
-            rect metal2 [expr {$lx - 0.3}] [expr {$ry - 0.15}] $x1 [expr {$ry + 0.15}]
-            via via2 $lx $ry
-        }
-        incr k
+    list [lappend columns $source] [lappend gates =]
+}
+
+# ABBA from the row's own end, BAAB on odd rows
+proc ota_abba {count swap} {
+    set cycle [expr {$swap ? {B A A B} : {A B B A}}]
+    set left [dict create A $count B $count]
+    set out {}
+    for {set i 0} {[llength $out] < 2 * $count} {incr i} {
+        set unit [lindex $cycle [expr {$i % 4}]]
+        if {[dict get $left $unit] == 0} { set unit [expr {$unit eq "A" ? "B" : "A"}] }
+        dict incr left $unit -1
+        lappend out $unit
     }
+    return $out
+}
+
+# tail units with the source pairs spread among them
+proc ota_spread {tail pairs swap} {
+    set out {}
+    set done 0
+    for {set i 0} {$i < $pairs} {incr i} {
+        set next [expr {round(($i + 0.5) * $tail / double($pairs))}]
+        lappend out {*}[lrepeat [expr {$next - $done}] T]
+        lappend out {*}[expr {($i + $swap) % 2 ? {P N} : {N P}}]
+        set done $next
+    }
+    concat $out [lrepeat [expr {$tail - $done}] T]
+}
+
+# share of a total for one of several rows
+proc ota_share {total rows row} { expr {$total / $rows + ($row < $total % $rows)} }
+
+# one device, sources at both ends
+proc ota_plain {model w l nf source drain gate} {
+    set columns [list $source]
+    for {set i 0} {$i < $nf / 2} {incr i} { lappend columns $drain $source }
+    list $model $w $l $nf $columns [lrepeat $nf $gate]
+}
+
+# Two devices of odd finger count sharing their sources: drains on every
+# other column, alternating, so each gets the end column on its side.
+proc ota_alternate {model w l nf source a b gate} {
+    set columns {}
+    for {set i 0} {$i <= 2 * $nf} {incr i} {
+        lappend columns [expr {$i % 2 ? $source : ($i / 2 % 2 ? $b : $a)}]
+    }
+    list $model $w $l [expr {2 * $nf}] $columns [lrepeat [expr {2 * $nf}] $gate]
+}
+
+proc ota_length {segments} {
+    global ota_segment_gap
+    set length [expr {-$ota_segment_gap}]
+    foreach segment $segments {
+        lassign $segment model w l nf
+        set length [expr {$length + $nf * ($l + 0.29) + $ota_segment_gap}]
+    }
+    return $length
+}
+
+# ---------------------------------------------------------------- rows
+# Devices on one diffusion baseline from (x, y), rails included; returns
+# the row's top. Rails listed in order come first, nearest the devices.
+proc ota_row {x y segments {order {}}} {
+    global ota_geometry ota_rails ota_segment_gap
+    set drops {}
+    set rises {}
+    set ties {}
+    set placed {}
+    set column $x
+    foreach segment $segments {
+        lassign $segment model w l nf columns gates
+        if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} { error "ota: $model pattern does not fit $nf fingers" }
+        set name [ota_mos $model $w $l $nf]
+        lassign $ota_geometry($name) pitch bottom pad
+        lappend placed [list $name [expr {$column + $nf * $pitch / 2.0}] $bottom]
+        foreach net $columns i [lsearch -all $columns *] {
+            lappend drops [list [expr {$column + $i * $pitch}] $net]
+        }
+        foreach net $gates i [lsearch -all $gates *] {
+            set gx [expr {$column + ($i + 0.5) * $pitch}]
+            if {$net eq "="} {
+                lappend ties [list [expr {$gx - $pitch / 2}] [expr {$gx + $pitch / 2}] [expr {$w - 0.3}] [expr {$pad - $bottom}]]
+            } else {
+                lappend rises [list $gx $net [expr {$pad - $bottom}]]
+            }
+        }
+        set column [expr {$column + $nf * $pitch + $ota_segment_gap}]
+    }
+    load ota
+
+    # rails under the row, the first net nearest the devices
+    set top $y
+    set nets [unique [lmap d $drops {lindex $d 1}]]
+    set nets [concat [lmap net $order { expr {$net in $nets ? $net : [continue]} }] $nets]
+    foreach net [lreverse [unique $nets]] {
+        set width [ota_width $net]
+        set below($net) [expr {$top + $width / 2.0}]
+        set top [expr {$top + $width + 0.3}]
+    }
+    set base [expr {$top + 0.3}]
+    set high $base
+    foreach p $placed {
+        lassign $p name cx bottom
+        place $name $cx [expr {$base - $bottom}]
+    }
+    foreach r $rises { set high [expr {max($high, $base + [lindex $r 2])}] }
+    foreach t $ties { set high [expr {max($high, $base + [lindex $t 3])}] }
+    set top [expr {$high + 0.4}]
+    foreach net [unique [lmap r $rises {lindex $r 1}]] {
+        set above($net) [expr {$top + 0.15}]
+        set top [expr {$top + 0.6}]
+    }
+
+    # drops, rises and dummy ties
+    foreach d $drops {
+        lassign $d dx net
+        rect metal1 [expr {$dx - 0.13}] [expr {$below($net) - 0.19}] [expr {$dx + 0.13}] [expr {$base + 0.2}]
+        via via1 $dx $below($net)
+    }
+    foreach r $rises {
+        lassign $r gx net pad
+        rect metal1 [expr {$gx - 0.13}] [expr {$base + $pad - 0.2}] [expr {$gx + 0.13}] [expr {$above($net) + 0.19}]
+        via via1 $gx $above($net)
+    }
+    foreach t $ties {
+        lassign $t tx1 tx2 from pad
+        rect metal1 $tx1 [expr {$base + $from}] $tx2 [expr {$base + $pad}]
+    }
+
+    set x1 [expr {$x - 0.4}]
+    set x2 [expr {$column - $ota_segment_gap + 0.4}]
+    foreach {net ry} [concat [array get below] [array get above]] {
+        lappend ota_rails [list $net $ry [ota_width $net] $x1 $x2]
+    }
+    expr {$top - 0.3}
+}
+
+# ---------------------------------------------------------------- rings
+# Tap ring on the centre line of a rectangle, with straps across it at the
+# given heights, so that no diffusion is 15 um from a tap; an n ring brings
+# its n-well.
+proc ota_ring {net kind x1 y1 x2 y2 {straps {}}} {
+    global ota_rings
+    set tap     [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {layer half} [list $tap 0.205 li 0.165 metal1 0.2] {
+        foreach y $straps {
+            rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        }
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+    # contacts stop short of the corners, so no cut lands on a tile seam
+    foreach layer [list $contact mcon] {
+        foreach y $straps {
+            rect $layer [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
+        }
+        rect $layer [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+        rect $layer [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+        rect $layer [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    }
+    lappend ota_rings [list $net $x1 $y1 $x2 $y2]
+}
+
+# ---------------------------------------------------------------- wiring
+proc ota_reach {net y} {
+    global ota_reach
+    dict lappend ota_reach $net $y
+}
+
+# metal2 from a trunk to the cell edge, labelled there
+proc ota_pad {net y} {
+    global ota_trunks ota_width_total
+    lassign [lindex [dict get $ota_trunks $net] 0] tx tw
+    set edge [expr {$tx < $ota_width_total / 2 ? 0.0 : $ota_width_total}]
+    rect metal2 $edge [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
+    rect via2 [expr {$tx - 0.14}] [expr {$y - 0.4}] [expr {$tx + 0.14}] [expr {$y + 0.4}]
+    ota_reach $net $y
+    set inner [expr {$edge == 0.0 ? 1.0 : $edge - 1.0}]
+    box values [grid [expr {min($edge, $inner)}]] [grid [expr {$y - 0.5}]] [grid [expr {max($edge, $inner)}]] [grid [expr {$y + 0.5}]]
+    label $net [expr {$edge == 0.0 ? "w" : "e"}] metal2
+}
+
+# rails out to every trunk of their net, vias where they cross their ring
+proc ota_wire {} {
+    global ota_rails ota_trunks ota_rings
+    foreach rail $ota_rails {
+        lassign $rail net y width x1 x2
+        if {![dict exists $ota_trunks $net]} { error "ota: no trunk for $net" }
+        set west $x1
+        set east $x2
+        foreach trunk [dict get $ota_trunks $net] {
+            lassign $trunk tx tw
+            set west [expr {min($west, $tx - $tw / 2)}]
+            set east [expr {max($east, $tx + $tw / 2)}]
+            rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y - $width / 2 + 0.01}] \
+                      [expr {$tx + $tw / 2 - 0.11}] [expr {$y + $width / 2 - 0.01}]
+            ota_reach $net $y
+        }
+        rect metal2 $west [expr {$y - $width / 2}] $east [expr {$y + $width / 2}]
+        foreach ring $ota_rings {
+            lassign $ring rnet rx1 ry1 rx2 ry2
+            if {$rnet ne $net || $y < $ry1 || $y > $ry2} continue
+            foreach sx [list $rx1 $rx2] {
+                if {$sx > $west && $sx < $east} {
+                    rect via1 [expr {$sx - 0.13}] [expr {$y - $width / 2 + 0.02}] [expr {$sx + 0.13}] [expr {$y + $width / 2 - 0.02}]
+                }
+            }
+        }
+    }
+
+    # each ring tied at its bottom side to the trunks of its net
+    foreach ring $ota_rings {
+        lassign $ring net x1 y1 x2 y2
+        if {![dict exists $ota_trunks $net]} continue
+        foreach trunk [dict get $ota_trunks $net] {
+            lassign $trunk tx tw
+            set sx [expr {$tx < $x1 ? $x1 : $x2}]
+            if {$tx > $x1 && $tx < $x2} { set sx $tx }
+            rect metal2 [expr {min($sx - 0.25, $tx - $tw / 2)}] [expr {$y1 - 0.2}] [expr {max($sx + 0.25, $tx + $tw / 2)}] [expr {$y1 + 0.2}]
+            via via1 $sx $y1
+            rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y1 - 0.14}] [expr {$tx + $tw / 2 - 0.11}] [expr {$y1 + 0.14}]
+            ota_reach $net $y1
+        }
+    }
+}
+
+proc ota_trunks_draw {} {
+    global ota_trunks ota_reach
+    dict for {net trunks} $ota_trunks {
+        set ys [dict get $ota_reach $net]
+        foreach trunk $trunks {
+            lassign $trunk tx tw
+            rect metal3 [expr {$tx - $tw / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+                        [expr {$tx + $tw / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- cell
+proc draw_ota {} {
+    global ota_tail ota_source ota_cascode ota_input ota_ncascode ota_cmsink ota_sink
+    global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
+    global ota_mirror_rows ota_cascode_rows ota_sink_rows
+    global ota_row_gap ota_ring_gap ota_block_gap ota_cap_pitch ota_west ota_east
+    global ota_rails ota_rings ota_trunks ota_reach ota_width_total
+    set ota_rails {}
+    set ota_rings {}
+    set ota_trunks {}
+    set ota_reach {}
+
+    # ------------------------------------------------ row patterns
+    lassign $ota_tail   tw tl tnf
+    lassign $ota_source sw sl snf
+    if {$tw != $sw || $tl != $sl || $tnf % 2 || $snf % 2} { error "ota: tail and sources must share fingers to interleave" }
+    set mirror {}
+    for {set r 0} {$r < $ota_mirror_rows} {incr r} {
+        set units [ota_spread [ota_share [expr {$tnf / 2}] $ota_mirror_rows $r] [ota_share [expr {$snf / 2}] $ota_mirror_rows $r] [expr {$r % 2}]]
+        lassign [ota_units $units VDD {T {TAIL VBP} N {PSN VBP} P {PSP VBP}}] columns gates
+        lappend mirror [list [list pfet_01v8_lvt $sw $sl [expr {[llength $gates]}] $columns $gates]]
+    }
+
+    lassign $ota_input iw il inf
+    lassign [ota_units [ota_abba [expr {$inf / 2}] 0] TAIL {A {FOLDN INP} B {FOLDP INN}}] columns gates
+    set input [list [list [list pfet_01v8_lvt $iw $il [llength $gates] $columns $gates]]]
+
+    lassign $ota_cascode cw cl cnf
+    set cascode {}
+    set quarter [expr {$cnf / $ota_cascode_rows / 2}]
+    for {set r 0} {$r < $ota_cascode_rows} {incr r} {
+        set a [ota_plain pfet_01v8_lvt $cw $cl $quarter PSN OUTN VBPC]
+        set b [ota_plain pfet_01v8_lvt $cw $cl [expr {2 * $quarter}] PSP OUTP VBPC]
+        if {$r % 2} {
+            set a [ota_plain pfet_01v8_lvt $cw $cl $quarter PSP OUTP VBPC]
+            set b [ota_plain pfet_01v8_lvt $cw $cl [expr {2 * $quarter}] PSN OUTN VBPC]
+        }
+        lappend cascode [list $a $b $a]
+    }
+
+    lassign $ota_ncascode nw nl nnf
+    lassign $ota_cmsink   mw ml mnf
+    set a [ota_plain nfet_01v8 $nw $nl [expr {$nnf / 2}] FOLDN OUTN VBNC]
+    set b [ota_plain nfet_01v8 $nw $nl $nnf FOLDP OUTP VBNC]
+    set ncascode [list [list [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC] $a $b $a]]
+
+    lassign $ota_sink kw kl knf
+    set sink {}
+    for {set r 0} {$r < $ota_sink_rows} {incr r} {
+        set units [ota_abba [ota_share [expr {$knf / 2}] $ota_sink_rows $r] [expr {$r % 2}]]
+        lassign [ota_units $units VSS {A {FOLDN VBN} B {FOLDP VBN}}] columns gates
+        lappend sink [list [list nfet_01v8 $kw $kl [llength $gates] $columns $gates]]
+    }
+
+    # switches: drain, gate, source
+    set nswitches {}
+    foreach {model size d g s} [list \
+            nfet_01v8 $ota_ninverter PH1B PH1 VSS   nfet_01v8 $ota_ninverter PH2B PH2 VSS \
+            nfet_01v8_lvt $ota_nswitch LRP PH1 VCM  nfet_01v8_lvt $ota_nswitch OUTP PH2 LRP \
+            nfet_01v8_lvt $ota_nswitch RRP PH1 VBN  nfet_01v8_lvt $ota_nswitch RRP PH2 CMC \
+            nfet_01v8_lvt $ota_nswitch CMC PH2 RRN  nfet_01v8_lvt $ota_nswitch VBN PH1 RRN \
+            nfet_01v8_lvt $ota_nswitch LRN PH2 OUTN nfet_01v8_lvt $ota_nswitch VCM PH1 LRN] {
+        lappend nswitches [list $model {*}$size 1 [list $d $s] [list $g]]
+    }
+    set pswitches {}
+    foreach {model size d g s} [list \
+            pfet_01v8 $ota_pinverter PH1B PH1 VDD    pfet_01v8 $ota_pinverter PH2B PH2 VDD \
+            pfet_01v8_lvt $ota_pswitch VCM PH1B LRP  pfet_01v8_lvt $ota_pswitch LRP PH2B OUTP \
+            pfet_01v8_lvt $ota_pswitch VBN PH1B RRP  pfet_01v8_lvt $ota_pswitch CMC PH2B RRP \
+            pfet_01v8_lvt $ota_pswitch RRN PH2B CMC  pfet_01v8_lvt $ota_pswitch RRN PH1B VBN \
+            pfet_01v8_lvt $ota_pswitch OUTN PH2B LRN pfet_01v8_lvt $ota_pswitch LRN PH1B VCM] {
+        lappend pswitches [list $model {*}$size 1 [list $d $s] [list $g]]
+    }
+
+    # ------------------------------------------------ channels
+    set length 0.0
+    foreach rows [list $mirror $input $cascode $ncascode $sink] {
+        foreach segments $rows { set length [expr {max($length, [ota_length $segments])}] }
+    }
+    set outer_west 2.6
+    set x [expr {$outer_west + 2.2}]
+    foreach net $ota_west {
+        set w [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+        set x [expr {$x + $w / 2}]
+        dict lappend ota_trunks $net [list $x $w]
+        set x [expr {$x + $w / 2 + 0.5}]
+    }
+    set ring_west [expr {$x + 0.7}]
+    set row_west  [expr {$ring_west + $ota_ring_gap}]
+    set ring_east [expr {$row_west + $length + $ota_ring_gap}]
+    set x [expr {$ring_east + 1.2}]
+    foreach net $ota_east {
+        set w [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
+        set x [expr {$x + $w / 2}]
+        dict lappend ota_trunks $net [list $x $w]
+        set x [expr {$x + $w / 2 + 0.5}]
+    }
+    set outer_east [expr {$x + 1.7}]
+    set ota_width_total [expr {$outer_east + 2.6}]
+
+    # ------------------------------------------------ NMOS rows
+    load ota
+    set gaps {}
+    set ring_low 3.8
+    set y [expr {$ring_low + $ota_ring_gap}]
+    foreach segments [concat $sink $ncascode] {
+        set top [ota_row $row_west $y $segments {OUTN FOLDN VSS FOLDP OUTP}]
+        set y [expr {$top + $ota_row_gap}]
+        lappend gaps [expr {$top + $ota_row_gap / 2}]
+    }
+    set ring_high [expr {$top + $ota_ring_gap}]
+    ota_ring VSS p $ring_west $ring_low $ring_east $ring_high [lrange $gaps 0 end-1]
+    set pad(VBN)  [lindex $gaps 0]
+    set pad(VBNC) [lindex $gaps end-1]
+
+    # ------------------------------------------------ common-mode feedback
+    set low [expr {$ring_high + $ota_block_gap}]
+    set pad(OUTN) [expr {($ring_high + $low) / 2}]
+    set pad(VCM)  $pad(OUTN)
+    set nx [expr {$row_west + 0.5}]
+    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $nswitches]
+    set switch_east [expr {$nx + [ota_length $nswitches] + $ota_ring_gap}]
+    ota_ring VSS p $ring_west $low $switch_east [expr {$top + $ota_ring_gap}]
+    set middle [expr {$top + $ota_ring_gap}]
+    set low [expr {$middle + $ota_block_gap}]
+    set pad(PH1)  [expr {($middle + $low) / 2}]
+    set pad(OUTP) $pad(PH1)
+    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $pswitches]
+    set switch_east [expr {max($switch_east, $nx + [ota_length $pswitches] + $ota_ring_gap)}]
+    set high [expr {$top + $ota_ring_gap}]
+    ota_ring VDD n $ring_west $low $switch_east $high
+
+    # Capacitors in one row, common centroid per pair; plates reach metal4
+    # tracks over the row through metal3 stubs clear of the bottom plates.
+    load ota_mim
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [sky130::sky130_fd_pr__cap_mim_m3_1_check \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5 l 5}]]
+    load ota
+    set caps {RRP LRP RRN LRN CMC OUTP CMC OUTN CMC OUTN CMC OUTP RRN LRN RRP LRP}
+    set tracks {OUTP OUTN CMC LRP LRN RRP RRN}
+    set cy [expr {$ring_high + $ota_block_gap + 3.2}]
+    set cx0 [expr {$switch_east + 5.5}]
+    foreach net $tracks k [lsearch -all $tracks *] { set track($net) [expr {$cy + 5.2 + $k}] }
+    set reach {}
+    set i 0
+    foreach {plate_top plate_bottom} $caps {
+        set cx [expr {$cx0 + $i * $ota_cap_pitch}]
+        place ota_mim $cx $cy
+        set tx [expr {$cx - 2.0}]
+        rect metal4 [expr {$tx - 0.25}] [expr {$cy + 2.0}] [expr {$tx + 0.25}] [expr {$cy + 4.45}]
+        via via3 $tx [expr {$cy + 4.15}]
+        rect metal3 [expr {$tx - 0.25}] [expr {$cy + 3.9}] [expr {$tx + 0.25}] [expr {$track($plate_top) + 0.25}]
+        via via3 $tx $track($plate_top)
+        set bx [expr {$cx + 1.0}]
+        rect metal3 [expr {$bx - 0.25}] [expr {$cy + 2.5}] [expr {$bx + 0.25}] [expr {$track($plate_bottom) + 0.25}]
+        via via3 $bx $track($plate_bottom)
+        dict lappend reach $plate_top $tx
+        dict lappend reach $plate_bottom $bx
+        incr i
+    }
+    dict for {net xs} $reach {
+        set ty $track($net)
+        foreach trunk [dict get $ota_trunks $net] {
+            lassign $trunk tx
+            set x1 [expr {min($tx, [tcl::mathfunc::min {*}$xs])}]
+            set x2 [expr {max($tx, [tcl::mathfunc::max {*}$xs])}]
+            rect metal4 [expr {$x1 - 0.25}] [expr {$ty - 0.25}] [expr {$x2 + 0.25}] [expr {$ty + 0.25}]
+            via via3 $tx $ty
+            ota_reach $net $ty
+        }
+    }
+    set high [expr {max($high, $track(RRN) + 1.0)}]
+
+    # ------------------------------------------------ PMOS cascodes
+    set low [expr {$high + $ota_block_gap}]
+    set pad(PH2) [expr {($high + $low) / 2}]
+    set y [expr {$low + $ota_ring_gap}]
+    set gaps {}
+    set r 0
+    foreach segments $cascode {
+        set top [ota_row $row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
+        set y [expr {$top + $ota_row_gap}]
+        lappend gaps [expr {$top + $ota_row_gap / 2}]
+    }
+    set high [expr {$top + $ota_ring_gap}]
+    ota_ring VDD n $ring_west $low $ring_east $high [lrange $gaps 0 end-1]
+    set pad(VBPC) [lindex $gaps 0]
+
+    # ------------------------------------------------ input pair in its own well
+    set low [expr {$high + $ota_block_gap}]
+    set pad(INN) [expr {($high + $low) / 2}]
+    set top [ota_row $row_west [expr {$low + $ota_ring_gap}] [lindex $input 0] {TAIL FOLDN FOLDP}]
+    set high [expr {$top + $ota_ring_gap}]
+    ota_ring TAIL n $ring_west $low [expr {$row_west + [ota_length [lindex $input 0]] + $ota_ring_gap}] $high
+
+    # ------------------------------------------------ tail and current sources
+    set low [expr {$high + $ota_block_gap}]
+    set pad(INP) [expr {($high + $low) / 2}]
+    set y [expr {$low + $ota_ring_gap}]
+    set gaps {}
+    set r 0
+    foreach segments $mirror {
+        set top [ota_row $row_west $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
+        set y [expr {$top + $ota_row_gap}]
+        lappend gaps [expr {$top + $ota_row_gap / 2}]
+    }
+    set pad(VBP) [lindex $gaps [expr {$ota_mirror_rows / 2}]]
+    # the ring's top side runs under the VDD rail
+    set high [expr {$top + $ota_ring_gap + 0.6}]
+    ota_ring VDD n [expr {$outer_west + 1.4}] $low [expr {$outer_east - 1.4}] $high [lrange $gaps 0 end-1]
+    set height [expr {$high + 1.2}]
+
+    # ------------------------------------------------ substrate ring, rails
+    # closed under the current sources, whose n-well ring takes the top
+    ota_ring VSS p $outer_west 1.2 $outer_east $pad(INP)
+    foreach {net y1 y2} [list VSS 0 2.4 VDD [expr {$height - 2.4}] $height] {
+        rect metal1 0 $y1 $ota_width_total $y2
+        rect metal2 0 $y1 $ota_width_total $y2
+        rect via1 0.3 [expr {$y1 + 0.3}] [expr {$ota_width_total - 0.3}] [expr {$y2 - 0.3}]
+        foreach trunk [dict get $ota_trunks $net] {
+            lassign $trunk tx tw
+            rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y1 + 0.3}] [expr {$tx + $tw / 2 - 0.11}] [expr {$y2 - 0.3}]
+            ota_reach $net [expr {($y1 + $y2) / 2}]
+        }
+    }
+
+    ota_wire
+    foreach net {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2} { ota_pad $net $pad($net) }
+    ota_trunks_draw
+
+    # ------------------------------------------------ ports
+    box values 0 0 [grid $ota_width_total] [grid 2.4]
+    label VSS c metal2
+    box values 0 [grid [expr {$height - 2.4}]] [grid $ota_width_total] [grid $height]
+    label VDD c metal2
     set index 1
-    foreach net $ports {
-        lassign [lsearch -inline -index 0 $rails $net] - ry x1 x2
-        if {$net in $east_ports} {
-            rect metal2 $x2 [expr {$ry - 0.15}] $east [expr {$ry + 0.15}]
-            box values [grid [expr {$east - 0.3}]] [grid [expr {$ry - 0.15}]] [grid $east] [grid [expr {$ry + 0.15}]]
-        } else {
-            rect metal2 $west [expr {$ry - 0.15}] $x1 [expr {$ry + 0.15}]
-            box values [grid $west] [grid [expr {$ry - 0.15}]] [grid [expr {$west + 0.3}]] [grid [expr {$ry + 0.15}]]
-        }
-        label $net [expr {$net in $east_ports ? "e" : "w"}] metal2
+    foreach net {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS} {
+        select clear
+        findlabel $net
         port make $index
         incr index
     }
+    box values 0 0 [grid $ota_width_total] [grid $height]
+    property FIXED_BBOX "0 0 [grid $ota_width_total] [grid $height]"
 }
 
-proc draw_ota {} {
-    global ota_ports
-    # input pair split into single fingers, ABBA, with a dummy at each end
-    set pair [list {pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL TAIL}]
-    for {set i 0} {$i < 10} {incr i} {
-        set a {pfet_01v8_lvt 10 0.5 1 FOLDN INP TAIL TAIL}
-        set b {pfet_01v8_lvt 10 0.5 1 FOLDP INN TAIL TAIL}
-        lappend pair {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
-    }
-    lappend pair {pfet_01v8_lvt 10 0.5 1 TAIL TAIL TAIL TAIL}
-    set rows [list [concat $pair [expand {
-        {1 pfet_01v8_lvt 10  0.5  22 TAIL VBP VDD VDD}}]] [expand {
-        {1 pfet_01v8_lvt 10  1    12 PSP VBP VDD VDD}
-        {1 pfet_01v8_lvt 10  1    12 OUTP VBPC PSP VDD}
-        {1 pfet_01v8_lvt 10  1    12 OUTN VBPC PSN VDD}
-        {1 pfet_01v8_lvt 10  1    12 PSN VBP VDD VDD}}] [expand {
-        {1 pfet_01v8     1   0.15 1  PH1B PH1 VDD VDD}
-        {1 pfet_01v8     1   0.15 1  PH2B PH2 VDD VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  LRP PH1B VCM VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  LRN PH1B VCM VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  LRP PH2B OUTP VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  LRN PH2B OUTN VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  RRP PH1B VBN VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  RRN PH1B VBN VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  RRP PH2B CMC VDD}
-        {1 pfet_01v8_lvt 0.5 0.35 1  RRN PH2B CMC VDD}
-        {1 nfet_01v8     0.5 0.15 1  PH1B PH1 VSS VSS}
-        {1 nfet_01v8     0.5 0.15 1  PH2B PH2 VSS VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  LRP PH1 VCM VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  LRN PH1 VCM VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  LRP PH2 OUTP VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  LRN PH2 OUTN VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  RRP PH1 VBN VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  RRN PH1 VBN VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  RRP PH2 CMC VSS}
-        {1 nfet_01v8_lvt 0.5 0.15 1  RRN PH2 CMC VSS}}] [expand {
-        {1 nfet_01v8     5   1    18 FOLDP VBN VSS VSS}
-        {1 nfet_01v8     10  1    6  OUTP VBNC FOLDP VSS}
-        {1 nfet_01v8     5   1    14 FOLDP CMC VSS VSS}
-        {1 nfet_01v8     5   1    14 FOLDN CMC VSS VSS}
-        {1 nfet_01v8     10  1    6  OUTN VBNC FOLDN VSS}
-        {1 nfet_01v8     5   1    18 FOLDN VBN VSS VSS}}] [expand {
-        {2 cap_mim_m3_1  5   5    1  CMC OUTP}
-        {2 cap_mim_m3_1  5   5    1  CMC OUTN}
-        {2 cap_mim_m3_1  5   5    1  RRP LRP}
-        {2 cap_mim_m3_1  5   5    1  RRN LRN}}]]
-    set k 0
-    set cells [lmap r $rows { row ota_row[incr k] $r {} }]
-    stack ota $cells $ota_ports {INP INN OUTP OUTN}
-}
-
+# ---------------------------------------------------------------- OTA pads
 set ota_ports {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
 draw_ota
 load ota
