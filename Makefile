@@ -34,7 +34,6 @@ $(NETDIR)/%.spice: xschem/%.sch
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# the script reads the leaf netlists for the device sizes
 layout: netlists
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl > build/layout.log 2>&1
 	@test -s build/layout/resonator.gds -a -s build/layout/ota.gds || { tail build/layout.log; exit 1; }

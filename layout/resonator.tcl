@@ -13,8 +13,6 @@ drc off
 # ---------------------------------------------------------------- geometry, um
 set rail_pitch  0.6
 set device_gap  1.7
-set cell_gap    1.0
-set link_pitch  1.0
 set unit_pitch  8.1
 set band        18.0
 set stub_pitch  0.9
