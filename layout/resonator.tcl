@@ -231,16 +231,17 @@ foreach {cell ports rows} $leaf {
 }
 
 # ================================================================ OTA
-# Source and drain columns drop in metal1 to metal2 rails under each row,
-# gates rise to rails over it. Rails run out to metal3 trunks in a channel
-# on each side, bias and clock nets west, signal nets east.
+# Two parts, each in its own cell and rings: ota_core and, under it,
+# ota_cmfb. Source and drain columns drop in metal1 to metal2 rails under
+# each row, gates rise to rails over it. Rails run out to metal3 trunks in
+# a channel on each side, bias and clock nets west, signal nets east.
 
 # ---------------------------------------------------------------- sizes, um
 # finger width, length, fingers of one device
 set ota_tail      {20   2    168}   ;# M1 to M4 together
 set ota_source    {20   2     48}   ;# M7, M8
 set ota_cascode   {20   1     48}   ;# M9, M10
-set ota_input     {10   0.7   28}   ;# M5, M6
+set ota_input     {10   0.6   24}   ;# M5, M6
 set ota_ncascode  {7    0.7   24}   ;# M11, M12
 set ota_cmsink    {10   1     15}   ;# M14, M15
 set ota_sink      {20   2     30}   ;# M13, M16
@@ -251,29 +252,41 @@ set ota_pswitch   {0.5  0.35}
 set ota_ninverter {0.5  0.15}
 set ota_pinverter {1    0.15}
 
-set ota_mirror_rows  5
+set ota_source_rows  2
+set ota_tail_rows    3
 set ota_cascode_rows 1
 set ota_sink_rows    2
 
 # ---------------------------------------------------------------- geometry, um
-set ota_row_gap     1.8
+set ota_row_gap     1.4
 set ota_segment_gap 1.0
-set ota_ring_gap    1.2
-set ota_block_gap   3.0
+set ota_ring_gap    0.8
+set ota_block_gap   2.2
 set ota_cap_pitch   8.1
 
-set ota_west {VBP VBPC VBN VBNC VCM PH1 PH2 CMC LRP LRN RRP RRN PH1B PH2B VDD VSS}
-set ota_east {VSS VDD FOLDP FOLDN PSP PSN TAIL INN INP OUTN OUTP}
+# trunk columns, from the rings outward; the common nets lead
+set ota_shared    {VSS VDD CMC VBN OUTP OUTN}
+set ota_core_west {VSS VDD CMC VBN VBNC VBPC VBP}
+set ota_core_east {OUTP VSS OUTN VDD PSP FOLDP TAIL FOLDN PSN INN INP}
+set ota_cmfb_west {VSS VDD CMC VBN PH2B PH1B RRN RRP LRN LRP PH2 PH1 VCM}
+set ota_cmfb_east {OUTP VSS OUTN}
 
 # ---------------------------------------------------------------- device cells
 proc ota_width {net} { expr {$net in {VDD VSS} ? 0.8 : 0.3} }
 
-proc ota_mos {model w l nf} {
+proc ota_mos {model w l nf {strap 0}} {
     global ota_geometry
-    set name [string map {. p} "ota_${model}_${w}_${l}_$nf"]
+    set name [string map {. p} "ota_${model}_${w}_${l}_$nf[expr {$strap ? "_s" : ""}]"]
     if {[info exists ota_geometry($name)]} { return $name }
     load $name
-    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
+    # Metal1 covers only the lower end of a wide finger, where the drops
+    # land, to keep its coupling to the gates and the next column low (a
+    # leading + anchors the PCell's vias there). A strapped device keeps full metal on its odd columns (the input
+    # pair's sources), where the local interconnect would degenerate it.
+    set cover [expr {$w > 4 ? round(100 * 2.0 / $w) : 100}]
+    if {$cover < 100} { set cover +$cover }
+    set odd [if {$strap} { list 100 } { set cover }]
+    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc $odd viadrn $cover]]
     sky130::sky130_fd_pr__${model}_draw [sky130::sky130_fd_pr__${model}_check $p]
     select top cell
     lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
@@ -313,19 +326,6 @@ proc ota_abba {count swap} {
     return $out
 }
 
-# tail units with the source pairs spread among them
-proc ota_spread {tail pairs swap} {
-    set out {}
-    set done 0
-    for {set i 0} {$i < $pairs} {incr i} {
-        set next [expr {round(($i + 0.5) * $tail / double($pairs))}]
-        lappend out {*}[lrepeat [expr {$next - $done}] T]
-        lappend out {*}[expr {($i + $swap) % 2 ? {P N} : {N P}}]
-        set done $next
-    }
-    concat $out [lrepeat [expr {$tail - $done}] T]
-}
-
 # share of a total for one of several rows
 proc ota_share {total rows row} { expr {$total / $rows + ($row < $total % $rows)} }
 
@@ -359,17 +359,19 @@ proc ota_length {segments} {
 # ---------------------------------------------------------------- rows
 # Devices on one diffusion baseline from (x, y), rails included; returns
 # the row's top. Rails listed in order come first, nearest the devices.
-proc ota_row {x y segments {order {}}} {
-    global ota_geometry ota_rails ota_segment_gap
+# An inset leaves room for a ring between the devices and their rails;
+# ota_span then holds the diffusion bottom and the gate pads' top.
+proc ota_row {x y segments {order {}} {inset 0}} {
+    global ota_geometry ota_rails ota_segment_gap ota_cell ota_span
     set drops {}
     set rises {}
     set ties {}
     set placed {}
     set column $x
     foreach segment $segments {
-        lassign $segment model w l nf columns gates
+        lassign $segment model w l nf columns gates strap
         if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} { error "ota: $model pattern does not fit $nf fingers" }
-        set name [ota_mos $model $w $l $nf]
+        set name [ota_mos $model $w $l $nf [expr {$strap eq "" ? 0 : $strap}]]
         lassign $ota_geometry($name) pitch bottom pad
         lappend placed [list $name [expr {$column + $nf * $pitch / 2.0}] $bottom]
         foreach net $columns i [lsearch -all $columns *] {
@@ -378,14 +380,14 @@ proc ota_row {x y segments {order {}}} {
         foreach net $gates i [lsearch -all $gates *] {
             set gx [expr {$column + ($i + 0.5) * $pitch}]
             if {$net eq "="} {
-                lappend ties [list [expr {$gx - $pitch / 2}] [expr {$gx + $pitch / 2}] [expr {$w - 0.3}] [expr {$pad - $bottom}]]
+                lappend ties [list [expr {$gx - $pitch / 2}] [expr {$gx + $pitch / 2}] 0.2 [expr {$pad - $bottom}]]
             } else {
                 lappend rises [list $gx $net [expr {$pad - $bottom}]]
             }
         }
         set column [expr {$column + $nf * $pitch + $ota_segment_gap}]
     }
-    load ota
+    load $ota_cell
 
     # rails under the row, the first net nearest the devices
     set top $y
@@ -396,7 +398,7 @@ proc ota_row {x y segments {order {}}} {
         set below($net) [expr {$top + $width / 2.0}]
         set top [expr {$top + $width + 0.3}]
     }
-    set base [expr {$top + 0.3}]
+    set base [expr {$top + 0.3 + $inset}]
     set high $base
     foreach p $placed {
         lassign $p name cx bottom
@@ -404,7 +406,8 @@ proc ota_row {x y segments {order {}}} {
     }
     foreach r $rises { set high [expr {max($high, $base + [lindex $r 2])}] }
     foreach t $ties { set high [expr {max($high, $base + [lindex $t 3])}] }
-    set top [expr {$high + 0.4}]
+    set ota_span [list $base $high]
+    set top [expr {$high + 0.4 + $inset}]
     foreach net [unique [lmap r $rises {lindex $r 1}]] {
         set above($net) [expr {$top + 0.15}]
         set top [expr {$top + 0.6}]
@@ -426,10 +429,14 @@ proc ota_row {x y segments {order {}}} {
         rect metal1 $tx1 [expr {$base + $from}] $tx2 [expr {$base + $pad}]
     }
 
-    set x1 [expr {$x - 0.4}]
-    set x2 [expr {$column - $ota_segment_gap + 0.4}]
+    # each rail spans its own columns only
+    foreach d [concat $drops $rises] {
+        lassign $d dx net
+        set span($net) [expr {[info exists span($net)] ? [list [expr {min([lindex $span($net) 0], $dx)}] [expr {max([lindex $span($net) 1], $dx)}]] : [list $dx $dx]}]
+    }
     foreach {net ry} [concat [array get below] [array get above]] {
-        lappend ota_rails [list $net $ry [ota_width $net] $x1 $x2]
+        lassign $span($net) x1 x2
+        lappend ota_rails [list $net $ry [ota_width $net] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
     }
     expr {$top - 0.3}
 }
@@ -437,12 +444,19 @@ proc ota_row {x y segments {order {}}} {
 # ---------------------------------------------------------------- rings
 # Tap ring on the centre line of a rectangle, with straps across it at the
 # given heights, so that no diffusion is 15 um from a tap; an n ring brings
-# its n-well.
-proc ota_ring {net kind x1 y1 x2 y2 {straps {}}} {
+# its n-well. A bare ring stops at the local interconnect, so metal1 drops
+# and rises can cross it; it meets metal1 only where it is tied.
+proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0}} {
     global ota_rings
     set tap     [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
-    foreach {layer half} [list $tap 0.205 li 0.165 metal1 0.2] {
+    set layers [list $tap 0.205 li 0.165 metal1 0.2]
+    set cuts   [list $contact mcon]
+    if {$bare} {
+        set layers [lrange $layers 0 3]
+        set cuts   [list $contact]
+    }
+    foreach {layer half} $layers {
         foreach y $straps {
             rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         }
@@ -452,7 +466,7 @@ proc ota_ring {net kind x1 y1 x2 y2 {straps {}}} {
         rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
     }
     # contacts stop short of the corners, so no cut lands on a tile seam
-    foreach layer [list $contact mcon] {
+    foreach layer $cuts {
         foreach y $straps {
             rect $layer [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
         }
@@ -462,9 +476,9 @@ proc ota_ring {net kind x1 y1 x2 y2 {straps {}}} {
         rect $layer [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
     }
     if {$kind eq "n"} {
-        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
-    lappend ota_rings [list $net $x1 $y1 $x2 $y2]
+    lappend ota_rings [list $net $x1 $y1 $x2 $y2 $bare]
 }
 
 # ---------------------------------------------------------------- wiring
@@ -473,20 +487,58 @@ proc ota_reach {net y} {
     dict lappend ota_reach $net $y
 }
 
-# metal2 from a trunk to the cell edge, labelled there
-proc ota_pad {net y} {
-    global ota_trunks ota_width_total
-    lassign [lindex [dict get $ota_trunks $net] 0] tx tw
-    set edge [expr {$tx < $ota_width_total / 2 ? 0.0 : $ota_width_total}]
+proc ota_trunk_width {net} { expr {$net in {VDD VSS} ? 2.0 : 0.5} }
+
+# Trunk columns outward from the rings on each side; returns the outer
+# ring's sides. Nets shared by both parts come first, so they line up.
+proc ota_channels {west east} {
+    global ota_ring_west ota_ring_east ota_trunks
+    set ota_trunks {}
+    set x [expr {$ota_ring_west - 0.7}]
+    foreach net $west {
+        set w [ota_trunk_width $net]
+        set x [expr {$x - $w / 2}]
+        dict lappend ota_trunks $net [list $x $w]
+        set x [expr {$x - $w / 2 - 0.5}]
+    }
+    set outer_west [expr {$x + 0.5 - 2.2}]
+    set x [expr {$ota_ring_east + 1.2}]
+    foreach net $east {
+        set w [ota_trunk_width $net]
+        set x [expr {$x + $w / 2}]
+        dict lappend ota_trunks $net [list $x $w]
+        set x [expr {$x + $w / 2 + 0.5}]
+    }
+    list $outer_west [expr {$x + 1.7}]
+}
+
+# metal2 from a trunk to the cell's side, labelled there
+proc ota_pad {net y side} {
+    global ota_trunks ota_edges ota_pads
+    lassign [lindex [dict get $ota_trunks $net] 0] tx
+    set edge [lindex $ota_edges [expr {$side eq "w" ? 0 : 1}]]
     rect metal2 $edge [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
     rect via2 [expr {$tx - 0.14}] [expr {$y - 0.4}] [expr {$tx + 0.14}] [expr {$y + 0.4}]
     ota_reach $net $y
-    set inner [expr {$edge == 0.0 ? 1.0 : $edge - 1.0}]
+    set inner [expr {$side eq "w" ? $edge + 1.0 : $edge - 1.0}]
     box values [grid [expr {min($edge, $inner)}]] [grid [expr {$y - 0.5}]] [grid [expr {max($edge, $inner)}]] [grid [expr {$y + 0.5}]]
-    label $net [expr {$edge == 0.0 ? "w" : "e"}] metal2
+    label $net $side metal2
+    dict set ota_pads $net [list $side $y]
 }
 
-# rails out to every trunk of their net, vias where they cross their ring
+# a port at the end of its trunk, on the cell's bottom or top side
+proc ota_end {net y {port 1}} {
+    global ota_trunks
+    lassign [lindex [dict get $ota_trunks $net] 0] tx tw
+    ota_reach $net [expr {$y == 0 ? 0.5 : $y - 0.5}]
+    if {!$port} return
+    box values [grid [expr {$tx - $tw / 2}]] [grid [expr {$y == 0 ? 0 : $y - 1.0}]] \
+               [grid [expr {$tx + $tw / 2}]] [grid [expr {$y == 0 ? 1.0 : $y}]]
+    label $net c metal3
+}
+
+# Supply rails run out to every trunk of their net, others to the nearest;
+# vias where a rail crosses its own ring.
 proc ota_wire {} {
     global ota_rails ota_trunks ota_rings
     foreach rail $ota_rails {
@@ -494,7 +546,16 @@ proc ota_wire {} {
         if {![dict exists $ota_trunks $net]} { error "ota: no trunk for $net" }
         set west $x1
         set east $x2
-        foreach trunk [dict get $ota_trunks $net] {
+        set trunks [dict get $ota_trunks $net]
+        if {$net ni {VDD VSS}} {
+            set centre [expr {($x1 + $x2) / 2}]
+            set nearest [lindex $trunks 0]
+            foreach trunk $trunks {
+                if {abs([lindex $trunk 0] - $centre) < abs([lindex $nearest 0] - $centre)} { set nearest $trunk }
+            }
+            set trunks [list $nearest]
+        }
+        foreach trunk $trunks {
             lassign $trunk tx tw
             set west [expr {min($west, $tx - $tw / 2)}]
             set east [expr {max($east, $tx + $tw / 2)}]
@@ -516,7 +577,7 @@ proc ota_wire {} {
 
     # each ring tied at its bottom side to the trunks of its net
     foreach ring $ota_rings {
-        lassign $ring net x1 y1 x2 y2
+        lassign $ring net x1 y1 x2 y2 bare
         if {![dict exists $ota_trunks $net]} continue
         foreach trunk [dict get $ota_trunks $net] {
             lassign $trunk tx tw
@@ -524,6 +585,10 @@ proc ota_wire {} {
             if {$tx > $x1 && $tx < $x2} { set sx $tx }
             rect metal2 [expr {min($sx - 0.25, $tx - $tw / 2)}] [expr {$y1 - 0.2}] [expr {max($sx + 0.25, $tx + $tw / 2)}] [expr {$y1 + 0.2}]
             via via1 $sx $y1
+            if {$bare} {
+                rect metal1 [expr {$sx - 0.23}] [expr {$y1 - 0.23}] [expr {$sx + 0.23}] [expr {$y1 + 0.23}]
+                rect mcon [expr {$sx - 0.085}] [expr {$y1 - 0.085}] [expr {$sx + 0.085}] [expr {$y1 + 0.085}]
+            }
             rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y1 - 0.14}] [expr {$tx + $tw / 2 - 0.11}] [expr {$y1 + 0.14}]
             ota_reach $net $y1
         }
@@ -533,6 +598,7 @@ proc ota_wire {} {
 proc ota_trunks_draw {} {
     global ota_trunks ota_reach
     dict for {net trunks} $ota_trunks {
+        if {![dict exists $ota_reach $net]} continue
         set ys [dict get $ota_reach $net]
         foreach trunk $trunks {
             lassign $trunk tx tw
@@ -542,35 +608,86 @@ proc ota_trunks_draw {} {
     }
 }
 
-# ---------------------------------------------------------------- cell
-proc draw_ota {} {
-    global ota_tail ota_source ota_cascode ota_input ota_ncascode ota_cmsink ota_sink
-    global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
-    global ota_mirror_rows ota_cascode_rows ota_sink_rows
-    global ota_row_gap ota_ring_gap ota_block_gap ota_cap_pitch ota_west ota_east
-    global ota_rails ota_rings ota_trunks ota_reach ota_width_total
+# metal1 and metal2 rail across the cell, on every trunk of its net
+proc ota_rail {net y1 y2} {
+    global ota_trunks ota_edges
+    lassign $ota_edges west east
+    rect metal1 $west $y1 $east $y2
+    rect metal2 $west $y1 $east $y2
+    rect via1 [expr {$west + 0.3}] [expr {$y1 + 0.3}] [expr {$east - 0.3}] [expr {$y2 - 0.3}]
+    foreach trunk [dict get $ota_trunks $net] {
+        lassign $trunk tx tw
+        rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y1 + 0.3}] [expr {$tx + $tw / 2 - 0.11}] [expr {$y2 - 0.3}]
+        ota_reach $net [expr {($y1 + $y2) / 2}]
+    }
+    box values [grid $west] [grid $y1] [grid $east] [grid $y2]
+    label $net c metal2
+}
+
+# Starts a part: fresh wiring lists, its channels and its sides.
+proc ota_begin {cell west east} {
+    global ota_cell ota_rails ota_rings ota_reach ota_pads ota_edges ota_outer
+    set ota_cell $cell
     set ota_rails {}
     set ota_rings {}
-    set ota_trunks {}
     set ota_reach {}
+    set ota_pads {}
+    set ota_outer [ota_channels $west $east]
+    lassign $ota_outer outer_west outer_east
+    set ota_edges [list [expr {$outer_west - 2.6}] [expr {$outer_east + 2.6}]]
+    load $cell
+}
 
-    # ------------------------------------------------ row patterns
+# Closes a part: wiring, ports in the order of its subcircuit, bounding box.
+proc ota_finish {ports height} {
+    global ota_cell ota_edges ota_pads ota_part
+    ota_wire
+    ota_trunks_draw
+    set index 1
+    foreach net $ports {
+        select clear
+        findlabel $net
+        port make $index
+        incr index
+    }
+    lassign $ota_edges west east
+    box values [grid $west] 0 [grid $east] [grid $height]
+    property FIXED_BBOX "[grid $west] 0 [grid $east] [grid $height]"
+    set ota_part($ota_cell) [list $west $east $height $ota_pads]
+}
+
+# ---------------------------------------------------------------- row contents
+proc ota_patterns {} {
+    global ota_tail ota_source ota_cascode ota_input ota_ncascode ota_cmsink ota_sink
+    global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
+    global ota_source_rows ota_tail_rows ota_cascode_rows ota_sink_rows ota_segment_gap
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_nswitches ota_pswitches
+
     lassign $ota_tail   tw tl tnf
     lassign $ota_source sw sl snf
-    if {$tw != $sw || $tl != $sl || $tnf % 2 || $snf % 2} { error "ota: tail and sources must share fingers to interleave" }
-    set mirror {}
-    for {set r 0} {$r < $ota_mirror_rows} {incr r} {
-        set units [ota_spread [ota_share [expr {$tnf / 2}] $ota_mirror_rows $r] [ota_share [expr {$snf / 2}] $ota_mirror_rows $r] [expr {$r % 2}]]
-        lassign [ota_units $units VDD {T {TAIL VBP} N {PSN VBP} P {PSP VBP}}] columns gates
-        lappend mirror [list [list pfet_01v8_lvt $sw $sl [expr {[llength $gates]}] $columns $gates]]
+    if {$tnf % 2 || $snf % 2} { error "ota: tail and sources need an even finger count" }
+
+    # The output branch sources get rows of their own, common centroid over
+    # them, and the tail the rows above, so PSP, PSN and TAIL each run rails
+    # under only their own rows. Their ratio is held by the common-mode loop.
+    set ota_mirror {}
+    for {set r 0} {$r < $ota_source_rows} {incr r} {
+        set units [ota_abba [ota_share [expr {$snf / 2}] $ota_source_rows $r] [expr {$r % 2}]]
+        lassign [ota_units $units VDD {A {PSP VBP} B {PSN VBP}}] columns gates
+        lappend ota_mirror [list [list pfet_01v8_lvt $sw $sl [llength $gates] $columns $gates]]
+    }
+    for {set r 0} {$r < $ota_tail_rows} {incr r} {
+        set units [lrepeat [ota_share [expr {$tnf / 2}] $ota_tail_rows $r] T]
+        lassign [ota_units $units VDD {T {TAIL VBP}}] columns gates
+        lappend ota_mirror [list [list pfet_01v8_lvt $tw $tl [llength $gates] $columns $gates]]
     }
 
     lassign $ota_input iw il inf
     lassign [ota_units [ota_abba [expr {$inf / 2}] 0] TAIL {A {FOLDN INP} B {FOLDP INN}}] columns gates
-    set input [list [list [list pfet_01v8_lvt $iw $il [llength $gates] $columns $gates]]]
+    set ota_inputs [list [list [list pfet_01v8_lvt $iw $il [llength $gates] $columns $gates 1]]]
 
     lassign $ota_cascode cw cl cnf
-    set cascode {}
+    set ota_cascodes {}
     set quarter [expr {$cnf / $ota_cascode_rows / 2}]
     for {set r 0} {$r < $ota_cascode_rows} {incr r} {
         set a [ota_plain pfet_01v8_lvt $cw $cl $quarter PSN OUTN VBPC]
@@ -579,111 +696,181 @@ proc draw_ota {} {
             set a [ota_plain pfet_01v8_lvt $cw $cl $quarter PSP OUTP VBPC]
             set b [ota_plain pfet_01v8_lvt $cw $cl [expr {2 * $quarter}] PSN OUTN VBPC]
         }
-        lappend cascode [list $a $b $a]
+        lappend ota_cascodes [list $a $b $a]
     }
 
     lassign $ota_ncascode nw nl nnf
     lassign $ota_cmsink   mw ml mnf
     set a [ota_plain nfet_01v8 $nw $nl [expr {$nnf / 2}] FOLDN OUTN VBNC]
     set b [ota_plain nfet_01v8 $nw $nl $nnf FOLDP OUTP VBNC]
-    set ncascode [list [list [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC] $a $b $a]]
+    set ota_ncascodes [list [list [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC] $a $b $a]]
 
     lassign $ota_sink kw kl knf
-    set sink {}
+    set ota_sinks {}
     for {set r 0} {$r < $ota_sink_rows} {incr r} {
         set units [ota_abba [ota_share [expr {$knf / 2}] $ota_sink_rows $r] [expr {$r % 2}]]
         lassign [ota_units $units VSS {A {FOLDN VBN} B {FOLDP VBN}}] columns gates
-        lappend sink [list [list nfet_01v8 $kw $kl [llength $gates] $columns $gates]]
+        lappend ota_sinks [list [list nfet_01v8 $kw $kl [llength $gates] $columns $gates]]
     }
 
     # switches: drain, gate, source
-    set nswitches {}
+    set ota_nswitches {}
     foreach {model size d g s} [list \
             nfet_01v8 $ota_ninverter PH1B PH1 VSS   nfet_01v8 $ota_ninverter PH2B PH2 VSS \
             nfet_01v8_lvt $ota_nswitch LRP PH1 VCM  nfet_01v8_lvt $ota_nswitch OUTP PH2 LRP \
             nfet_01v8_lvt $ota_nswitch RRP PH1 VBN  nfet_01v8_lvt $ota_nswitch RRP PH2 CMC \
             nfet_01v8_lvt $ota_nswitch CMC PH2 RRN  nfet_01v8_lvt $ota_nswitch VBN PH1 RRN \
             nfet_01v8_lvt $ota_nswitch LRN PH2 OUTN nfet_01v8_lvt $ota_nswitch VCM PH1 LRN] {
-        lappend nswitches [list $model {*}$size 1 [list $d $s] [list $g]]
+        lappend ota_nswitches [list $model {*}$size 1 [list $d $s] [list $g]]
     }
-    set pswitches {}
+    set ota_pswitches {}
     foreach {model size d g s} [list \
             pfet_01v8 $ota_pinverter PH1B PH1 VDD    pfet_01v8 $ota_pinverter PH2B PH2 VDD \
             pfet_01v8_lvt $ota_pswitch VCM PH1B LRP  pfet_01v8_lvt $ota_pswitch LRP PH2B OUTP \
             pfet_01v8_lvt $ota_pswitch VBN PH1B RRP  pfet_01v8_lvt $ota_pswitch CMC PH2B RRP \
             pfet_01v8_lvt $ota_pswitch RRN PH2B CMC  pfet_01v8_lvt $ota_pswitch RRN PH1B VBN \
             pfet_01v8_lvt $ota_pswitch OUTN PH2B LRN pfet_01v8_lvt $ota_pswitch LRN PH1B VCM] {
-        lappend pswitches [list $model {*}$size 1 [list $d $s] [list $g]]
+        lappend ota_pswitches [list $model {*}$size 1 [list $d $s] [list $g]]
     }
+}
 
-    # ------------------------------------------------ channels
+# ---------------------------------------------------------------- frame
+# Both parts share the x frame, so their common trunks meet end to end.
+proc ota_frame {} {
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_core_west ota_cmfb_west ota_ring_gap ota_ring_west ota_ring_east ota_row_west
     set length 0.0
-    foreach rows [list $mirror $input $cascode $ncascode $sink] {
+    foreach rows [list $ota_mirror $ota_inputs $ota_cascodes $ota_ncascodes $ota_sinks] {
         foreach segments $rows { set length [expr {max($length, [ota_length $segments])}] }
     }
-    set outer_west 2.6
-    set x [expr {$outer_west + 2.2}]
-    foreach net $ota_west {
-        set w [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
-        set x [expr {$x + $w / 2}]
-        dict lappend ota_trunks $net [list $x $w]
-        set x [expr {$x + $w / 2 + 0.5}]
+    set channel 0.0
+    foreach west [list $ota_core_west $ota_cmfb_west] {
+        set width 0.0
+        foreach net $west { set width [expr {$width + [ota_trunk_width $net] + 0.5}] }
+        set channel [expr {max($channel, $width)}]
     }
-    set ring_west [expr {$x + 0.7}]
-    set row_west  [expr {$ring_west + $ota_ring_gap}]
-    set ring_east [expr {$row_west + $length + $ota_ring_gap}]
-    set x [expr {$ring_east + 1.2}]
-    foreach net $ota_east {
-        set w [expr {$net in {VDD VSS} ? 2.0 : 0.5}]
-        set x [expr {$x + $w / 2}]
-        dict lappend ota_trunks $net [list $x $w]
-        set x [expr {$x + $w / 2 + 0.5}]
-    }
-    set outer_east [expr {$x + 1.7}]
-    set ota_width_total [expr {$outer_east + 2.6}]
+    set ota_ring_west [expr {2.6 + 2.2 + $channel - 0.5 + 0.7}]
+    set ota_row_west  [expr {$ota_ring_west + $ota_ring_gap}]
+    set ota_ring_east [expr {$ota_row_west + $length + $ota_ring_gap}]
+}
+
+# ---------------------------------------------------------------- core
+# NMOS rows at the bottom, then the PMOS cascodes, the input pair in its
+# own well and the current sources under the VDD rail.
+proc draw_ota_core {} {
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_core_west ota_core_east ota_shared ota_row_gap ota_ring_gap ota_block_gap
+    global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span
+    ota_begin ota_core $ota_core_west $ota_core_east
+    lassign $ota_outer outer_west outer_east
 
     # ------------------------------------------------ NMOS rows
-    load ota
     set gaps {}
     set ring_low 3.8
     set y [expr {$ring_low + $ota_ring_gap}]
-    foreach segments [concat $sink $ncascode] {
-        set top [ota_row $row_west $y $segments {OUTN FOLDN VSS FOLDP OUTP}]
+    set r 0
+    foreach segments [concat $ota_sinks $ota_ncascodes] {
+        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
-    set ring_high [expr {$top + $ota_ring_gap}]
-    ota_ring VSS p $ring_west $ring_low $ring_east $ring_high [lrange $gaps 0 end-1]
+    set high [expr {$top + $ota_ring_gap}]
+    ota_ring VSS p $ota_ring_west $ring_low $ota_ring_east $high [lrange $gaps 0 end-1]
     set pad(VBN)  [lindex $gaps 0]
+    set pad(OUTP) [lindex $gaps 0]
     set pad(VBNC) [lindex $gaps end-1]
 
-    # ------------------------------------------------ common-mode feedback
-    set low [expr {$ring_high + $ota_block_gap}]
-    set pad(OUTN) [expr {($ring_high + $low) / 2}]
-    set pad(VCM)  $pad(OUTN)
-    set nx [expr {$row_west + 0.5}]
-    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $nswitches]
-    set switch_east [expr {$nx + [ota_length $nswitches] + $ota_ring_gap}]
-    ota_ring VSS p $ring_west $low $switch_east [expr {$top + $ota_ring_gap}]
+    # ------------------------------------------------ PMOS cascodes
+    set low [expr {$high + $ota_block_gap}]
+    set pad(OUTN) [expr {($high + $low) / 2}]
+    set y [expr {$low + $ota_ring_gap}]
+    set gaps {}
+    set r 0
+    foreach segments $ota_cascodes {
+        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
+        set y [expr {$top + $ota_row_gap}]
+        lappend gaps [expr {$top + $ota_row_gap / 2}]
+    }
+    set high [expr {$top + $ota_ring_gap}]
+    ota_ring VDD n $ota_ring_west $low $ota_ring_east $high [lrange $gaps 0 end-1]
+    set pad(VBPC) [lindex $gaps 0]
+
+    # ------------------------------------------------ input pair in its own well
+    # The ring hugs the devices and the rails stay out of the well, which
+    # loads TAIL with its junction to the substrate.
+    set low [expr {$high + $ota_block_gap}]
+    set pad(INN) [expr {($high + $low) / 2}]
+    set top [ota_row $ota_row_west $low [lindex $ota_inputs 0] {FOLDN TAIL FOLDP} 0.8]
+    lassign $ota_span base crest
+    ota_ring TAIL n $ota_ring_west [expr {$base - 0.6}] [expr {$ota_row_west + [ota_length [lindex $ota_inputs 0]] + $ota_ring_gap}] [expr {$crest + 0.6}] {} 1
+    set high [expr {$top + $ota_ring_gap}]
+
+    # ------------------------------------------------ tail and current sources
+    set low [expr {$high + $ota_block_gap}]
+    set pad(INP) [expr {($high + $low) / 2}]
+    set y [expr {$low + $ota_ring_gap}]
+    set gaps {}
+    set r 0
+    foreach segments $ota_mirror {
+        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
+        set y [expr {$top + $ota_row_gap}]
+        lappend gaps [expr {$top + $ota_row_gap / 2}]
+    }
+    set pad(VBP) [lindex $gaps [expr {[llength $ota_mirror] / 2}]]
+    # the ring's top side runs under the VDD rail
+    set high [expr {$top + $ota_ring_gap + 0.6}]
+    ota_ring VDD n [expr {$outer_west + 1.4}] $low [expr {$outer_east - 1.4}] $high [lrange $gaps 0 end-1]
+    set height [expr {$high + 1.2}]
+
+    # ------------------------------------------------ substrate ring, rail, ports
+    # closed under the current sources, whose n-well ring takes the top
+    ota_ring VSS p $outer_west 1.2 $outer_east $pad(INP)
+    ota_rail VDD [expr {$height - 2.4}] $height
+    foreach net {VBN VBNC VBP VBPC} { ota_pad $net $pad($net) w }
+    foreach net {INP INN OUTP OUTN} { ota_pad $net $pad($net) e }
+    foreach net $ota_shared { ota_end $net 0 [expr {$net in {CMC VSS}}] }
+    ota_finish {INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS} $height
+}
+
+# ---------------------------------------------------------------- feedback
+# Switch rows on the west, the capacitors east of them, the VSS rail under
+# all; the common trunks leave through the top side to the core.
+proc draw_ota_cmfb {} {
+    global ota_nswitches ota_pswitches ota_cmfb_west ota_cmfb_east ota_shared
+    global ota_ring_gap ota_block_gap ota_cap_pitch ota_ring_west ota_row_west ota_outer ota_trunks
+    ota_begin ota_cmfb $ota_cmfb_west $ota_cmfb_east
+    lassign $ota_outer outer_west outer_east
+
+    # ------------------------------------------------ switches
+    set low 5.0
+    set pad(VCM) [expr {(2.4 + $low) / 2}]
+    set nx [expr {$ota_row_west + 0.5}]
+    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $ota_nswitches]
+    set switch_east [expr {$nx + [ota_length $ota_nswitches] + $ota_ring_gap}]
+    ota_ring VSS p $ota_ring_west $low $switch_east [expr {$top + $ota_ring_gap}]
     set middle [expr {$top + $ota_ring_gap}]
     set low [expr {$middle + $ota_block_gap}]
-    set pad(PH1)  [expr {($middle + $low) / 2}]
-    set pad(OUTP) $pad(PH1)
-    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $pswitches]
-    set switch_east [expr {max($switch_east, $nx + [ota_length $pswitches] + $ota_ring_gap)}]
+    set pad(PH1) [expr {($middle + $low) / 2}]
+    set top [ota_row $nx [expr {$low + $ota_ring_gap}] $ota_pswitches]
+    set switch_east [expr {max($switch_east, $nx + [ota_length $ota_pswitches] + $ota_ring_gap)}]
     set high [expr {$top + $ota_ring_gap}]
-    ota_ring VDD n $ring_west $low $switch_east $high
+    ota_ring VDD n $ota_ring_west $low $switch_east $high
+
+    # Output switches reach their capacitor tracks through trunks beside the
+    # rings, which keeps their metal2 rails short.
+    dict lappend ota_trunks OUTP [list [expr {$switch_east + 0.5}] 0.5]
+    dict lappend ota_trunks OUTN [list [expr {$switch_east + 1.3}] 0.5]
 
     # Capacitors in one row, common centroid per pair; plates reach metal4
     # tracks over the row through metal3 stubs clear of the bottom plates.
     load ota_mim
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [sky130::sky130_fd_pr__cap_mim_m3_1_check \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5 l 5}]]
-    load ota
+    load ota_cmfb
     set caps {RRP LRP RRN LRN CMC OUTP CMC OUTN CMC OUTN CMC OUTP RRN LRN RRP LRP}
-    set tracks {OUTP OUTN CMC LRP LRN RRP RRN}
-    set cy [expr {$ring_high + $ota_block_gap + 3.2}]
-    set cx0 [expr {$switch_east + 5.5}]
+    set tracks {LRP OUTP CMC OUTN LRN RRP RRN}
+    set cy [expr {5.0 + 3.2}]
+    set cx0 [expr {$switch_east + 6.5}]
     foreach net $tracks k [lsearch -all $tracks *] { set track($net) [expr {$cy + 5.2 + $k}] }
     set reach {}
     set i 0
@@ -715,68 +902,66 @@ proc draw_ota {} {
     }
     set high [expr {max($high, $track(RRN) + 1.0)}]
 
-    # ------------------------------------------------ PMOS cascodes
-    set low [expr {$high + $ota_block_gap}]
-    set pad(PH2) [expr {($high + $low) / 2}]
-    set y [expr {$low + $ota_ring_gap}]
-    set gaps {}
-    set r 0
-    foreach segments $cascode {
-        set top [ota_row $row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
-        set y [expr {$top + $ota_row_gap}]
-        lappend gaps [expr {$top + $ota_row_gap / 2}]
-    }
-    set high [expr {$top + $ota_ring_gap}]
-    ota_ring VDD n $ring_west $low $ring_east $high [lrange $gaps 0 end-1]
-    set pad(VBPC) [lindex $gaps 0]
+    # ------------------------------------------------ substrate ring, rail, ports
+    set pad(PH2) [expr {$high + $ota_block_gap / 2}]
+    set ring_top [expr {$high + $ota_block_gap}]
+    set height [expr {$ring_top + 1.2}]
+    ota_ring VSS p $outer_west 1.2 $outer_east $ring_top
+    ota_rail VSS 0 2.4
+    foreach net {VCM PH1 PH2} { ota_pad $net $pad($net) w }
+    foreach net $ota_shared { ota_end $net $height [expr {$net ne "VSS"}] }
+    ota_finish {OUTP OUTN CMC VCM VBN PH1 PH2 VDD VSS} $height
+}
 
-    # ------------------------------------------------ input pair in its own well
-    set low [expr {$high + $ota_block_gap}]
-    set pad(INN) [expr {($high + $low) / 2}]
-    set top [ota_row $row_west [expr {$low + $ota_ring_gap}] [lindex $input 0] {TAIL FOLDN FOLDP}]
-    set high [expr {$top + $ota_ring_gap}]
-    ota_ring TAIL n $ring_west $low [expr {$row_west + [ota_length [lindex $input 0]] + $ota_ring_gap}] $high
+# ---------------------------------------------------------------- cell
+# The feedback part sits under the core; their common trunks meet at the
+# seam, where a metal3 strap of the trunk's width covers the joint.
+proc draw_ota {} {
+    global ota_part ota_trunks ota_shared
+    ota_patterns
+    ota_frame
+    draw_ota_core
+    draw_ota_cmfb
+    lassign $ota_part(ota_core) core_west core_east core_height core_pads
+    lassign $ota_part(ota_cmfb) cmfb_west cmfb_east cmfb_height cmfb_pads
+    set west  [expr {min($core_west, $cmfb_west)}]
+    set east  [expr {max($core_east, $cmfb_east)}]
+    set height [expr {$cmfb_height + $core_height}]
+    if {abs($west) > 1e-6} { error "ota: parts do not start at the cell's west side" }
 
-    # ------------------------------------------------ tail and current sources
-    set low [expr {$high + $ota_block_gap}]
-    set pad(INP) [expr {($high + $low) / 2}]
-    set y [expr {$low + $ota_ring_gap}]
-    set gaps {}
-    set r 0
-    foreach segments $mirror {
-        set top [ota_row $row_west $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
-        set y [expr {$top + $ota_row_gap}]
-        lappend gaps [expr {$top + $ota_row_gap / 2}]
-    }
-    set pad(VBP) [lindex $gaps [expr {$ota_mirror_rows / 2}]]
-    # the ring's top side runs under the VDD rail
-    set high [expr {$top + $ota_ring_gap + 0.6}]
-    ota_ring VDD n [expr {$outer_west + 1.4}] $low [expr {$outer_east - 1.4}] $high [lrange $gaps 0 end-1]
-    set height [expr {$high + 1.2}]
+    load ota
+    place ota_cmfb 0 0
+    place ota_core 0 $cmfb_height
 
-    # ------------------------------------------------ substrate ring, rails
-    # closed under the current sources, whose n-well ring takes the top
-    ota_ring VSS p $outer_west 1.2 $outer_east $pad(INP)
-    foreach {net y1 y2} [list VSS 0 2.4 VDD [expr {$height - 2.4}] $height] {
-        rect metal1 0 $y1 $ota_width_total $y2
-        rect metal2 0 $y1 $ota_width_total $y2
-        rect via1 0.3 [expr {$y1 + 0.3}] [expr {$ota_width_total - 0.3}] [expr {$y2 - 0.3}]
+    # ------------------------------------------------ straps
+    foreach net $ota_shared {
         foreach trunk [dict get $ota_trunks $net] {
             lassign $trunk tx tw
-            rect via2 [expr {$tx - $tw / 2 + 0.11}] [expr {$y1 + 0.3}] [expr {$tx + $tw / 2 - 0.11}] [expr {$y2 - 0.3}]
-            ota_reach $net [expr {($y1 + $y2) / 2}]
+            rect metal3 [expr {$tx - $tw / 2}] [expr {$cmfb_height - 1.0}] [expr {$tx + $tw / 2}] [expr {$cmfb_height + 1.0}]
         }
     }
 
-    ota_wire
-    foreach net {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2} { ota_pad $net $pad($net) }
-    ota_trunks_draw
+    # ------------------------------------------------ pads and rails
+    foreach {part offset} [list ota_core $cmfb_height ota_cmfb 0] {
+        lassign $ota_part($part) part_west part_east - pads
+        dict for {net pad} $pads {
+            lassign $pad side y
+            set y [expr {$y + $offset}]
+            set edge  [expr {$side eq "w" ? $west : $east}]
+            set inner [expr {$side eq "w" ? $part_west + 1.0 : $part_east - 1.0}]
+            rect metal2 $edge [expr {$y - 0.5}] $inner [expr {$y + 0.5}]
+            set inner [expr {$side eq "w" ? $edge + 1.0 : $edge - 1.0}]
+            box values [grid [expr {min($edge, $inner)}]] [grid [expr {$y - 0.5}]] [grid [expr {max($edge, $inner)}]] [grid [expr {$y + 0.5}]]
+            label $net $side metal2
+        }
+    }
+    foreach {net y1 y2} [list VSS 0 2.4 VDD [expr {$height - 2.4}] $height] {
+        rect metal1 $west $y1 $east $y2
+        rect metal2 $west $y1 $east $y2
+        box values [grid $west] [grid $y1] [grid $east] [grid $y2]
+        label $net c metal2
+    }
 
-    # ------------------------------------------------ ports
-    box values 0 0 [grid $ota_width_total] [grid 2.4]
-    label VSS c metal2
-    box values 0 [grid [expr {$height - 2.4}]] [grid $ota_width_total] [grid $height]
-    label VDD c metal2
     set index 1
     foreach net {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS} {
         select clear
@@ -784,8 +969,8 @@ proc draw_ota {} {
         port make $index
         incr index
     }
-    box values 0 0 [grid $ota_width_total] [grid $height]
-    property FIXED_BBOX "0 0 [grid $ota_width_total] [grid $height]"
+    box values [grid $west] 0 [grid $east] [grid $height]
+    property FIXED_BBOX "[grid $west] 0 [grid $east] [grid $height]"
 }
 
 # ---------------------------------------------------------------- OTA pads
