@@ -238,13 +238,13 @@ foreach {cell ports rows} $leaf {
 
 # ---------------------------------------------------------------- sizes, um
 # finger width, length, fingers of one device
-set ota_tail      {20   2    168}   ;# M1 to M4 together
+set ota_tail      {20   2    184}   ;# M1 to M4 together
 set ota_source    {20   2     48}   ;# M7, M8
-set ota_cascode   {20   1     48}   ;# M9, M10
+set ota_cascode   {20   2     48}   ;# M9, M10
 set ota_input     {10   0.6   24}   ;# M5, M6
 set ota_ncascode  {7    0.7   24}   ;# M11, M12
 set ota_cmsink    {10   1     15}   ;# M14, M15
-set ota_sink      {20   2     30}   ;# M13, M16
+set ota_sink      {15   1     20}   ;# M13, M16
 
 # width, length
 set ota_nswitch   {0.5  0.15}

@@ -287,7 +287,7 @@ T {enough range to pull the outputs back after reset} 360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M13
 L=1
 W=300
-nf=15
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -329,7 +329,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 940 150 0 1 {name=M16
 L=1
 W=300
-nf=15
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
