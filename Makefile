@@ -53,11 +53,15 @@ test: test-measure signoff pending
 test-measure:
 	tclsh tests/run.tcl
 
-signoff: netlists
-	@set -e; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
-	done
+# the configurations run side by side, since the extracted ring runs are long
+signoff: netlists layout
+	@for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "---------------- signoff/pending"

@@ -204,6 +204,30 @@ that showed them.
    pull it back (settle bench, 2.8 %). The CMFB share was raised to a third
    and VCMI lowered to about 0.4 V.
 
+5.14 Gain-limited ringing error at fs/4
+   The fs/4 ringing error stayed at 0.56 to 0.65 % over the corners (ring
+   bench, schematic), and a run at tt with the clock slowed to 15 MHz still
+   read 0.435 %, so most of it is static. It is set by the finite gain
+   against a low feedback factor, about 0.42 % at tt. Thirteen input-pair
+   geometries kept that product between 0.41 and 0.48 %, because a smaller
+   pair raises the feedback factor as much as it costs gain. The gain is
+   capped by the NMOS side of the output, where the drain conductance of
+   the L = 0.6 um input pair loads the folding node. Closing it needs more
+   gain at the folding node without slowing it (gain boosting) or less
+   capacitance on the virtual grounds, and is open.
+
+5.15 Long sinks against the folding-node pole
+   Sinks of 600/2 and 900/3 um sat 0.1 to 0.15 V above saturation, where
+   their channel charge loads the folding node while their conductance
+   barely falls (49.7 degrees with 900/3 at ss_cold). A 300/1 um sink gave
+   62.3 degrees at almost no cost in gain. A PMOS cascode narrowed to
+   640 um sped only the small-load networks and lost margin, so it stays at
+   960 um.
+
+5.16 Scratch decks without the sign-off init
+   Scratch ring decks run without the sign-off .spiceinit (numdgt and
+   ngbehavior) read about 0.05 % low. Scratch runs now copy it.
+
 6. Verification flow
 --------------------
 
@@ -256,3 +280,35 @@ that showed them.
    1186 fF on TAIL. The well was shrunk to its row, and the L = 1 and
    L = 2 devices were drawn as 20 um fingers, which took TAIL to 798 fF and
    OUTP to 262 fF (extracted OTA cell).
+
+7.8 Via2 enclosure at track ends
+   Metal2 tracks ended 0.15 um past the trunk via2, which broke KLayout
+   via2.5 (54 errors) and Magic via2.4a (218 errors). Metal2 now runs
+   0.3 um past every end via.
+
+7.9 Top-plate coupling inside a row
+   With the two top-plate tracks of a row 1.6 um apart, g1a and g1b coupled
+   by 52 fF and ra0p and ra0n by 52 fF. Moving the tracks to +-4.4 um on
+   metal4 stubs cut these to 25 and 28 fF.
+
+7.10 Drawn OTA against its schematic
+   The first merge of the drawn OTA failed LVS on sizes (an input pair of
+   280/0.7 um against 240/0.6 um). Later, a 300/1 um sink drawn in pairs of
+   20 um fingers came out at 280 um, and 30 um fingers broke the latch-up
+   tap distance (LU.2). The sink is now 20 fingers of 15 um in both the
+   schematic and the layout.
+
+7.11 Extracted ringing error of the banded floorplan
+   The banded floorplan (OTA1, INT1 array, switch rows, INT2 array, OTA2)
+   halved the wiring on X1 and w, but the extracted ring still reads 2.2 to
+   2.9 % at fs/4 and 0.9 to 1.1 % at fs/6 (signoff run of the resonator
+   configuration). X1 and w carry 315 to 330 fF, of which about 183 fF is
+   inside the OTA cell, and each C1 bottom plate carries 180 to 200 fF,
+   because the C1 VCM switches sit in rows 0, 2 and 7 and their trunks run
+   most of the array height. The coupling between the virtual grounds and
+   the outputs that would change the ratios is small (5 to 9 fF across the
+   halves). With a settling time constant of about 2.3 ns on the schematic,
+   the added load leaves INT2 in PH1 and INT1 in PH2 unsettled by over
+   1 %. The fix is a faster OTA and the C0 and C1 switches placed in the
+   rows of their own capacitors, and it is open.
+

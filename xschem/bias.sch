@@ -117,13 +117,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 400 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 220 400 2 0 {name=l12 sig_type=std_logic lab=VSS}
 N 220 430 220 500 {lab=VSS}
-T {VBPC: 30 uA, low-voltage cascode bias} 380 -600 0 0 0.2 0.2 {}
+T {VBPC: 60 uA, low-voltage cascode bias, charges the cascode gates at start-up} 380 -600 0 0 0.2 0.2 {}
 T {14/2 in triode sets 0.22 V} 440 -440 0 0 0.2 0.2 {}
 T {on the top sources} 440 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M5
 L=2
-W=14
-nf=2
+W=28
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,8 +143,8 @@ C {devices/lab_pin.sym} 420 -360 2 0 {name=l15 sig_type=std_logic lab=PTX}
 T {130/2, cascode density} 440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6
 L=2
-W=130
-nf=13
+W=260
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,8 +163,8 @@ C {devices/lab_pin.sym} 420 0 2 0 {name=l18 sig_type=std_logic lab=VBPC}
 T {1.5x reference} 440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M7
 L=1
-W=9
-nf=3
+W=18
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
