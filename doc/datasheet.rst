@@ -70,16 +70,29 @@ OTA CMFB refresh     2      per output
 ---------
 
 The OTA is a fully differential folded cascode with a low-Vt PMOS input
-pair (100/0.5 um per side) and a tail of about 850 uA, which gives 3.0 mS. The
-folding sinks are split into a fixed half on VBN and a half on the CMFB node.
-The switched-capacitor CMFB uses two sense units and two refresh units per
-output, with the refresh units charged between VCM and VBN in PH1. One OTA
-draws about 1.14 mA from 1.8 V at tt, and the three OTAs with the bias cell
-about 3.6 mA (DC operating point, schematic).
+pair, drawn as two cells, ota_core and ota_cmfb, which the ota cell joins.
+The device sizes are given below.
 
-The bias cell mirrors IBIAS (20 uA) into VBN, VBP, VBPC and VBNC, and VCMI is
-20 uA into a 25 kohm high-resistance poly resistor (about 0.5 V at tt) with
-four MIM units of decoupling. There is no self-biased loop.
+================================  ==============  ============================
+Device                            W/L (um)        Role
+================================  ==============  ============================
+Tail                              4 x 920/2       about 0.95 mA
+Input pair                        240/0.6         low Vt
+Top sources                       960/2           0.22 mA each
+PMOS cascodes                     960/2           VBPC from a replica
+NMOS cascodes                     168/0.7         folding-node pole
+Fixed sinks                       300/1           on VBN
+CMFB sinks                        150/1           about a third of the sink
+================================  ==============  ============================
+
+The switched-capacitor CMFB uses two sense units and two refresh units per
+output, with the refresh units charged between VCM and VBN in PH1. The bias
+cell takes VBN from a 1/8 half-circuit copy of the OTA (tail, input device at
+VCMI, both cascodes, both sinks), so the output common mode stays at VCM,
+and VBP from 120 uA through a copy of a top source and its cascode. VBPC and
+VBNC are low-voltage cascode biases, VBPC with 60 uA so that the cascode gates
+charge quickly at start-up. VCMI is set by a high-resistance poly resistor
+near 0.4 V, with four MIM units of decoupling. There is no self-biased loop.
 
 The clock generator is a cross-coupled NOR latch with delay lines, giving
 early phases (PH1, PH2) for the virtual-ground switches, delayed phases
@@ -98,6 +111,8 @@ CKQ rise after PH2 fall   0.47   0.63     0.34
 
 The switches are low-Vt units repeated in parallel: swn (NMOS 4 um), swp
 (PMOS 10/0.35 um) and swt (transmission gate, 5 um NMOS and 10/0.35 um PMOS).
+Each C1 half has six swt units on VCM and four swn units on the virtual
+ground, about 0.18 ns of RC on its 0.5 pF at ss_cold (make ron figures).
 VCM switches are transmission gates, because a low-Vt NMOS at 0.9 V reads
 6.0 kohm at ss_cold (make ron). The quantizer decides within 1.79 ns of PH2
 falling with 10 mV at ss_cold, and VALID follows within 2.05 ns (make
@@ -106,13 +121,16 @@ quantizer).
 5. Results
 ----------
 
-All figures in this section are from the transistor schematic (kit models,
-junction areas, estimated wire loads, no layout), from one run of
-``signoff run signoff/venbpsd.toml`` on a clean clone. The mod bench runs the
-whole modulator for 320 cycles after reset, with a -6 dBFS tone in DFT bin 43
+The figures in sections 5.1 to 5.3 are from the transistor schematic (kit
+models, junction areas, estimated wire loads on the cells that stay
+schematic), from one run of ``make test`` on a clean clone
+(``signoff run signoff/venbpsd.toml``). The resonator schematic carries no
+wire-load estimate, because it is drawn. The mod bench runs the whole
+modulator for 320 cycles after reset, with a -6 dBFS tone in DFT bin 43
 (range 0) or 64 (range 1) of the last 256 bits. The tone error is taken
 against the ideal real-number model fed with the same sampled inputs, and the
-notch is the pole pair fitted to the run's own x1, u and y.
+notch is the pole pair fitted to the run's own x1, u and y. Section 5.5 gives
+the drawn and extracted resonator.
 
 5.1 Main function
 ~~~~~~~~~~~~~~~~~
@@ -122,50 +140,53 @@ The worst value of each row at each corner is given below.
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.28    0.25     0.36    0.7
-Notch error from fs/4 (%)            0.39    0.49     0.51    0.7
-Tone error near fs/6 (dB)            0.005   0.13     0.012   1
-Tone error near fs/4 (dB)            0.097   0.097    0.097   1
-Ringing error from fs/6 (%)          0.31    0.31     0.31    0.7
-Ringing error from fs/4 (%)          0.38    0.59     0.47    0.7
-Peak OTA swing after the kick (V)    0.13    0.10     0.19
-Integrator settling, worst (%)               0.49             0.5
-Power (mW)                           6.78                     9
+Notch error from fs/6 (%)            0.38    0.22     0.41    0.7
+Notch error from fs/4 (%)            0.63    0.39     0.67    0.7
+Tone error near fs/6 (dB)            0.24    0.085    0.14    1
+Tone error near fs/4 (dB)            0.16    0.097    0.097   1
+Ringing error from fs/6 (%)          0.42    0.32     0.40    0.7
+Ringing error from fs/4 (%)          0.63    0.56     0.65    0.7
+Peak OTA swing after the kick (V)    0.10    0.09     0.11
+Peak x1 and w per side, fs/6 (V)     0.35    0.35     0.37
+Integrator settling, worst (%)               0.26             0.5
+Power (mW)                           8.40                     9
 ===================================  ======  =======  ======  ========
 
-Over 20 mismatch samples at tt the ringing error reaches 0.37 % (fs/6) and
-0.46 % (fs/4). The peak swing per side stays below the 0.36 V that the
-outputs allow at ss_cold. The settling row is met with little margin, and
-the fs/4 step in PH2 sets it.
+Over 20 mismatch samples at tt the ringing error reaches 0.50 % (fs/6) and
+0.68 % (fs/4). The fs/4 rows hold with little margin, because finite gain
+against the feedback factor sets most of the error (design notes, section
+5.14). The peak state per side at fs/6 reaches the 0.36 V that the outputs
+allow at ss_cold, where the OTA gain at the edge is 63.2 dB. The settling
+row is set by INT1 in PH2 at fs/4, on the C1 w step with w at 0.95 FS.
 
 5.2 OTA
 ~~~~~~~
 
 Each OTA is measured in every network it meets, with the loop broken by
-double injection and the CMFB capacitors in place. The worst network at
-each corner is given below.
+double injection and the CMFB capacitors in place, including the adder hold
+network and each OTA in the non-overlap gaps. The gain is the lowest DC gain
+over balanced outputs and +-0.36 V per side. The worst network at each
+corner is given below.
 
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-DC gain (dB)                         64.2    65.7     62.1    60
-Differential phase margin (deg)      62.3    58.7     64.4    55
-Common-mode phase margin (deg)       70.0    76.4     72.1    45
+DC gain over the range (dB)          62.5    63.2     60.4    60
+Differential phase margin (deg)      64.1    60.8     66.1    55
+Common-mode phase margin (deg)       78.2    70.8     83.0    45
 ===================================  ======  =======  ======  ========
 
-The lowest margins are in INT1 during PH1 (crossover 410 MHz at tt) and in
-INT2 during hold (430 MHz at tt). In ``make step`` (OTA2 in hold at
-ff_hot, 10 fF stepping 1 V into each virtual ground) the output first kicks
-21 mV the wrong way through Ci2, then overshoots the 37.7 mV step by 12.4 %
-and rebounds by 1 %. The review target for this case is 5 %, so it is open.
+In ``make step`` (OTA2 in hold at ff_hot, 10 fF stepping 1 V into each
+virtual ground) the output overshoots the step by 0.49 %, inside the 5 %
+review target.
 
 5.3 Start-up and common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From a supply ramp with every capacitor discharged, the OTA output common
-mode enters and stays within 20 mV of VCM after 15 cycles at ss_cold. At tt
-and ff_hot it settles 22 mV and 29 mV above VCM, so the start-up row is
-missed at those corners (design notes, section 5.4).
+From a supply ramp with every capacitor discharged, every OTA output common
+mode enters and stays within 20 mV of VCM after 24 cycles at tt, 28 at ss_cold and 21 at ff_hot, against the 64-cycle
+row. After 100
+cycles the common-mode error is at most 5.1 mV (startup bench, schematic).
 
 5.4 Recorded runs outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -191,26 +212,96 @@ V      swn     swp     swt
 1.5    off     542     542
 =====  ======  ======  ======
 
-``make quantizer`` at ss_cold gives decisions within 1.79 ns of PH2
-falling at 10 mV and VALID within 2.05 ns, against the 2.5 ns budget.
-``make valid`` runs the quantizer with the adder and the resonator at
-ss_cold, with the integrators held in reset. For adder outputs of 300 mV and
-10 mV of both signs after both previous decisions, VALID rises 1.11 to
-2.02 ns after PH2 falls, the DAC gate 0.13 to 0.56 ns after VALID, and the
-adder reset 0.13 to 0.15 ns after VALID.
+``make quantizer`` at ss_cold, with the estimated wire loads of the clock
+generator and the quantizer, gives Y within 2.26 ns of PH2 falling at 10 mV
+and VALID within 2.55 ns. That is 0.05 ns over the 2.5 ns budget of the
+plan, and the settle bench carries the quantizer's own delay. ``make valid``
+runs the quantizer with the adder and the resonator at ss_cold, with the
+integrators held in reset. For adder outputs of 300 mV and 10 mV of both
+signs after both previous decisions, VALID rose 1.11 to 2.02 ns after PH2
+fell, the DAC gate 0.13 to 0.56 ns after VALID, and the adder reset 0.13 to
+0.15 ns after VALID (run before the wire loads were added).
+
+``make crossings`` ran the ota bench at the five crossing corners below
+(schematic). The gain at the edge of the +-0.36 V range is missed at 85 C
+with 1.7 V, and that case is open.
+
+===================  ============  ============  =========
+Corner               Lowest gain   Worst margin  CM margin
+===================  ============  ============  =========
+ss, 85 C, 1.7 V      55.1 dB       64.7 deg      73.5 deg
+ff, 85 C, 1.7 V      52.2 dB       67.2 deg      79.4 deg
+ff, -40 C, 1.9 V     64.5 dB       62.3 deg      81.5 deg
+tt, res, cap high    62.6 dB       64.7 deg      76.5 deg
+tt, res, cap low     62.4 dB       63.5 deg      80.3 deg
+===================  ============  ============  =========
+
+The settle bench was started at the crossings and stopped before it
+finished. It showed the output common mode 26 to 29 mV off VCM at ff, 85 C,
+1.7 V after 15 cycles, against 6 to 7 mV at ss, 85 C, 1.7 V. The ring,
+quantizer and start-up benches were not run at the crossings, and the
+200-sample mismatch run (``make mismatch``) was not run.
 
 Noise is not estimated yet. ngspice devices are silent in transient, so
 no figure above contains thermal noise.
+
+5.5 Drawn resonator
+~~~~~~~~~~~~~~~~~~~
+
+The resonator with its C1 bank, switches, gates and both OTAs is drawn by
+one Magic script (``make layout``), with the OTA drawn once and placed
+twice. OTA1, the INT1 array, the switch rows, the INT2 array and OTA2 are
+placed from west to east. Each integrator's units sit in a point-symmetric
+array with a ring of dummy units, the switched half of the C1 bank is
+interleaved with the fixed half, and the OTA input pair is drawn ABBA with
+dummy fingers. The figures below are from ``signoff run
+signoff/resonator.toml`` in the same ``make test`` (extracted, capacitance
+only).
+
+==================================  ===================================
+Item                                Result
+==================================  ===================================
+DRC (KLayout deck, Magic rules)     0 errors, resonator and ota
+LVS                                 match, resonator and ota
+Area                                295,430 um2 (ota 71,565 um2)
+Wiring on X1P, wp                   315 fF, 330 fF (183 fF in the OTA)
+Wiring on each C1 bottom plate      180 to 200 fF
+==================================  ===================================
+
+The extracted ringing error is given below against the 0.7 % row. The tt
+figures are from a run of ``signoff run signoff/resonator.toml`` on the
+committed OTA sizes. In the clean-clone run the six extracted ring runs
+shared the machine with the modulator configuration and stopped at the
+30-minute bench limit, so the ss_cold and ff_hot figures below are from the
+previous OTA sizing (tail 4 x 840/2 um, PMOS cascodes 960/1 um), drawn in the
+same floorplan. The bench limit is now 60 minutes.
+
+==================  ======  =======  ======
+Range               tt      ss_cold  ff_hot
+==================  ======  =======  ======
+fs/6 (%)            0.87    0.95     1.14
+fs/4 (%)            2.10    2.42     2.93
+==================  ======  =======  ======
+
+The extracted resonator rings low. The added load leaves INT2 in PH1 and
+INT1 in PH2 unsettled by more than 1 %, because the OTA already settles with
+a time constant of about 2.3 ns on the schematic (design notes, section
+7.11). The row is open, and the modulator configuration keeps the schematic
+resonator until it is met.
 
 6. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the
-pending file of the sign-off configuration. The open rows are the start-up
-row, the model rows (ringing against the transistors, SNDR at both centres),
-and the logic and flow rows, because venbpsd_ctrl is not built. RANGE and
-RST_N drive the resonator's gates directly. The resonator layout, the
-model's non-idealities, three of the four planted faults, the crossing
-corners and the noise estimate are also open. One circuit fault is planted
-(one unit missing from the switched half of the C1 bank), and the fs/4
-ringing row catches it.
+pending file of the sign-off configurations. The open rows are the extracted
+ringing row of the drawn resonator, the model rows (ringing against the
+transistors, SNDR at both centres), and the logic and flow rows, because
+venbpsd_ctrl is not built. RANGE and RST_N drive the resonator's gates
+directly. The model's non-idealities, the model and logic faults, the
+crossing runs other than the ota bench, the 200-sample mismatch run and the
+noise estimate are also open, as are the design targets that the rows do
+not set (66 dB of gain over the range, 0.45 % ringing error and 0.25 %
+settling on the schematic). Two faults are planted: one unit missing from
+the switched half of the C1 bank in the schematic, which the fs/4 ringing
+row catches, and one switched C1 unit drawn in the wrong half of the array
+map, which LVS catches.

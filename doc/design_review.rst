@@ -18,7 +18,11 @@ covering test in the current tree, with the run that produced it.
 2. Findings
 -----------
 
-The table below lists every finding with its covering test.
+The table below lists every finding with its covering test. Rows R12 to R18
+come from a later review of the first whole circuit, in which the landed
+netlists, benches and documents were read against the specification and the
+plan, and one ota bench, one DC sweep of the OTA and the ideal loop equations
+were run.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +140,7 @@ The table below lists every finding with its covering test.
      - ota bench, gain_db taken as the lowest DC gain over balanced outputs
        and +-0.36 V per side, every corner. The mod bench prints
        x1_side_v and w_side_v.
-     - STATUS_R12
+     - Open. The lowest gain over the range is 62.5 dB (tt), 63.2 dB (ss_cold) and 60.4 dB (ff_hot), so the 60 dB row is met and the 66 dB target is missed (ota bench, schematic). At ss 85 C and ff 85 C with 1.7 V the edge gain falls to 55.1 and 52.2 dB (make crossings). The mod bench reads up to 0.37 V per side on x1 and 0.35 V on w at fs/6, ff_hot.
    * - R13
      - The adder between the fall of PH2 and its reset (Cf alone) had
        52.1 degrees at ff_hot, and OTA1 and OTA2 in the non-overlap gaps
@@ -146,7 +150,7 @@ The table below lists every finding with its covering test.
        network keeps 55 degrees with margin.
      - ota bench, one line for the adder hold network and one for each OTA
        in the gaps, in ota_pm and cmfb_pm at every corner.
-     - STATUS_R13
+     - Met. The ota bench measures the adder hold network and each OTA in the gaps, and the worst network keeps 60.8 degrees (ss_cold, schematic).
    * - R14
      - INT1 in PH2 at fs/4 read 0.49 % at ss_cold against 0.5 %, and the
        C1 path switches alone gave 0.52 ns of RC.
@@ -155,7 +159,7 @@ The table below lists every finding with its covering test.
        virtual-ground switches on each C1 half, and at most 0.25 % on the
        schematic before the core is drawn.
      - settle row at ss_cold, schematic and then extracted.
-     - STATUS_R14
+     - Partly met. The settle row reads 0.26 % worst (INT1 in PH2, fs/4, ss_cold, schematic) against the 0.25 % target. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures. The extracted resonator is not yet in the modulator configuration.
    * - R15
      - The settle bench held VALID static and stepped INT1 in PH2 with the
        A1 charge alone, so it missed the loop's largest transfer
@@ -165,7 +169,7 @@ The table below lists every finding with its covering test.
        its own delay, and steps INT1 in PH2 with w at 1.65 FS (range 0)
        and 0.95 FS (range 1).
      - settle row at ss_cold.
-     - STATUS_R15
+     - Met in the bench. VALID rises 1.9 ns after PH2 falls on a 10 mV decision, w reaches 1.65 FS (range 0) and 0.95 FS (range 1) before the PH2 step, and the bench idles 15 cycles after the reset first.
    * - R16
      - The switched-capacitor CMFB copied the mismatch between the sink
        gate and VBN into the output common mode, 22 mV (tt) and 29 mV
@@ -174,13 +178,13 @@ The table below lists every finding with its covering test.
      - The CMFB reference comes from a replica of the OTA's own current
        balance.
      - startup row at every corner.
-     - STATUS_R16
+     - Met. The start-up row reads 21 to 28 cycles, and the final output common-mode error is at most 5.1 mV at tt, ss_cold and ff_hot (startup bench, schematic). At ff 85 C and 1.7 V the outputs sit 26 to 29 mV off VCM after 15 cycles (settle bench at that crossing), which is open.
    * - R17
      - OTA2 in hold at ff_hot overshot a 10 fF step by 12.4 %.
      - minor
      - With R13.
      - make step at ff_hot.
-     - STATUS_R17
+     - Met. make step at ff_hot overshoots by 0.49 %.
    * - R18
      - The leaf schematics were grids of devices written by a generator,
        the ota bench kept a second copy of the OTA, and a missing crossover
@@ -191,7 +195,7 @@ The table below lists every finding with its covering test.
        the common-mode loop without a copy, and a network without a
        crossover voids the run.
      - The schematics themselves, ota bench.
-     - STATUS_R18
+     - Met. Every leaf schematic is drawn by hand and the generator is removed. The ota bench opens the common-mode loop between ota_core and ota_cmfb, and a network with no crossover voids the run.
 
 One finding was not taken. The MIM mismatch was read as 2.8 % over the square
 root of the area, which would give 0.56 % per unit. The kit's

@@ -28,61 +28,73 @@ A0 = B0 = 0.95, A1 = B1 = 0.47, A2 = C0 = 1 and C1 = 1 or 2.
 
 ## Results
 
-Every figure below is from the transistor schematic (kit device models with
-junction areas and estimated wire loads, no layout yet). The venbpsd datasheet (section 5)
-gives the per-corner values and the runs that made them.
+The modulator's rows are judged in `signoff/venbpsd.toml` on the transistor
+schematic (kit models, junction areas, estimated wire loads on the cells that
+stay schematic). The resonator with its C1 bank and both OTAs is also drawn
+in Magic, and `signoff/resonator.toml` judges its ringing row on the
+extracted layout. The extracted core does not meet that row yet, so the
+modulator still runs the schematic resonator. The table below gives the
+worst value of every row over tt, ss_cold and ff_hot (and over 20 mismatch
+samples for the mismatch rows) from one `make test` on a clean clone. The
+venbpsd datasheet (section 5) gives the per-corner values.
 
-The table below gives the worst value of every locked row over tt, ss_cold
-and ff_hot (and over 20 mismatch samples for the mismatch rows), from one
-`signoff run signoff/venbpsd.toml` on a clean clone. Every figure is from the
-transistor schematic.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.28 % | tt |
-| Notch error from fs/4, typical (mod) | at most 0.7 % | 0.39 % | tt |
-| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.36 % | ff_hot |
-| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.51 % | ff_hot |
-| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.13 dB | ss_cold |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.10 dB | tt |
-| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.31 % | ff_hot |
-| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.59 % | ss_cold |
-| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.37 % | tt |
-| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.46 % | tt |
-| OTA DC gain (ota) | at least 60 dB | 62.1 dB | ff_hot |
-| Differential phase margin, worst network (ota) | at least 55 deg | 58.7 deg | ss_cold |
-| Common-mode loop phase margin (ota) | at least 45 deg | 70.0 deg | tt |
-| Integrator settling, full-scale step (settle) | at most 0.5 % | 0.49 % | ss_cold, fs/4 |
-| Power, supply and references (mod) | at most 9 mW | 6.78 mW | tt |
-| Start-up to OTA common mode within 20 mV | at most 64 cycles | not settled | tt, ff_hot (missed) |
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.38 % | tt | schematic |
+| Notch error from fs/4, typical (mod) | at most 0.7 % | 0.63 % | tt | schematic |
+| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.41 % | ff_hot | schematic |
+| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.67 % | ff_hot | schematic |
+| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.24 dB | tt | schematic |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.16 dB | tt | schematic |
+| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.42 % | tt | schematic |
+| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.65 % | ff_hot | schematic |
+| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.50 % | tt | schematic |
+| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.68 % | tt | schematic |
+| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 2.10 % (fs/4), missed | tt | extracted |
+| OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 60.4 dB | ff_hot | schematic |
+| Differential phase margin, worst network (ota) | at least 55 deg | 60.8 deg | ss_cold | schematic |
+| Common-mode loop phase margin (ota) | at least 45 deg | 70.8 deg | ss_cold | schematic |
+| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.26 % | ss_cold, fs/4 | schematic |
+| Power, supply and references (mod) | at most 9 mW | 8.40 mW | tt | schematic |
+| Start-up to OTA common mode within 20 mV | at most 64 cycles | 28 cycles | ss_cold | schematic |
 
 The model, SNDR, dynamic-range, IM3, logic and flow rows have no bench yet.
-
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
 
 ## Commands
 
 ```
 make sim     # the whole modulator at the typical corner, both ranges: tone, notch and power
-make test    # measurement tests, then signoff run on every configuration, then signoff/pending
+make test    # measurement tests, the drawn core, signoff run on every configuration, signoff/pending
 ```
 
 `make sim` and `make test` build the netlists from the xschem schematics
-first. The project needs these tools on PATH: ngspice 45, xschem, Icarus
-Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`, the project's
-sign-off command. The last line of `signoff run` is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
-stands in `signoff/pending`.
+first, and `make test` also draws the resonator with `make layout`. The
+project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen,
+KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`, the
+project's sign-off command. The last line of `signoff run` is its verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`.
+
+Runs outside CI, each recorded in the datasheet, are listed below.
+
+| Target | Run |
+|---|---|
+| `make crossings` | shortest bench of every block at the crossing corners |
+| `make mismatch` | 200 mismatch samples of the ring bench for each range at tt |
+| `make ron`, `make quantizer`, `make valid`, `make step` | switch, quantizer, VALID and OTA2 hold-step runs |
+| `make plots-layout` | PNG views of the drawn resonator and OTA (KLayout module of `$PYTHON_EXE`) |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf-cell schematics |
+| layout/ | Magic script of the drawn resonator and OTA, layout views |
 | spice/ | resonator, adder, quantizer and the venbpsd top level |
 | benches/ | ngspice testbenches and their Tcl post-processing |
 | model/ | real-number SystemVerilog model of the loop |
 | tcl/ | measurement library (DFT, tone, pole and notch fits, power) |
 | tests/ | measurement and model tests, planted faults |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| signoff/ | sign-off configurations, locked limits, pending list |
 | doc/ | datasheet, design review, design notes |
