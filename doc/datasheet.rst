@@ -148,7 +148,7 @@ Ringing error from fs/6 (%)          0.42    0.32     0.40    0.7
 Ringing error from fs/4 (%)          0.63    0.56     0.65    0.7
 Peak OTA swing after the kick (V)    0.10    0.09     0.11
 Peak x1 and w per side, fs/6 (V)     0.35    0.35     0.37
-Integrator settling, worst (%)               0.26             0.5
+Integrator settling, worst (%)               0.27             0.5
 Power (mW)                           8.40                     9
 ===================================  ======  =======  ======  ========
 

@@ -159,7 +159,7 @@ were run.
        virtual-ground switches on each C1 half, and at most 0.25 % on the
        schematic before the core is drawn.
      - settle row at ss_cold, schematic and then extracted.
-     - Partly met. The settle row reads 0.26 % worst (INT1 in PH2, fs/4, ss_cold, schematic) against the 0.25 % target. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures. The extracted resonator is not yet in the modulator configuration.
+     - Partly met. The settle row reads 0.27 % worst (INT1 in PH2, fs/4, ss_cold, schematic) against the 0.25 % target. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures. The extracted resonator is not yet in the modulator configuration.
    * - R15
      - The settle bench held VALID static and stepped INT1 in PH2 with the
        A1 charge alone, so it missed the loop's largest transfer

@@ -54,7 +54,7 @@ venbpsd datasheet (section 5) gives the per-corner values.
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 60.4 dB | ff_hot | schematic |
 | Differential phase margin, worst network (ota) | at least 55 deg | 60.8 deg | ss_cold | schematic |
 | Common-mode loop phase margin (ota) | at least 45 deg | 70.8 deg | ss_cold | schematic |
-| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.26 % | ss_cold, fs/4 | schematic |
+| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.27 % | ss_cold, fs/4 | schematic |
 | Power, supply and references (mod) | at most 9 mW | 8.40 mW | tt | schematic |
 | Start-up to OTA common mode within 20 mV | at most 64 cycles | 28 cycles | ss_cold | schematic |
 
