@@ -9,8 +9,7 @@ CONFIG    := signoff/venbpsd.toml
 NETDIR    := build/netlist
 
 LEAF_CELLS  := ota ota_core ota_cmfb bias clkgen strongarm srlatch swn swp swt inv nand2 nand3 nor2
-BENCH_CELLS :=
-NETLISTS    := $(LEAF_CELLS:%=$(NETDIR)/%.spice) $(BENCH_CELLS:%=$(NETDIR)/%.spice)
+NETLISTS    := $(LEAF_CELLS:%=$(NETDIR)/%.spice)
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 LIMITS          := $(wildcard signoff/*.limits.toml)
@@ -53,15 +52,11 @@ test: test-measure signoff pending
 test-measure:
 	tclsh tests/run.tcl
 
-# the configurations run side by side, since the extracted ring runs are long
 signoff: netlists layout
-	@for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; wait
-	@status=0; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
-	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+	@set -e; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	done
 
 pending:
 	@echo "---------------- signoff/pending"
