@@ -178,7 +178,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 400 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l20 sig_type=std_logic lab=VSS}
 N 420 430 420 500 {lab=VSS}
-T {VBNC: 30 uA, low-voltage cascode bias} 580 -600 0 0 0.2 0.2 {}
+T {NCB: 30 uA, gate of the replica cascode} 580 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M8
 L=2
 W=130
@@ -196,9 +196,9 @@ spiceprefix=X
 N 620 -450 620 -500 {lab=VDD}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l21 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 620 -420 2 0 {name=l22 sig_type=std_logic lab=VDD}
-N 620 -390 620 -100 {lab=VBNC}
-N 620 -100 620 120 {lab=VBNC}
-C {devices/lab_pin.sym} 620 -100 2 0 {name=l23 sig_type=std_logic lab=VBNC}
+N 620 -390 620 -100 {lab=NCB}
+N 620 -100 620 120 {lab=NCB}
+C {devices/lab_pin.sym} 620 -100 2 0 {name=l23 sig_type=std_logic lab=NCB}
 T {24/0.7, cascode density} 640 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M9
 L=0.7
@@ -214,7 +214,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 150 0 0 {name=l24 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l24 sig_type=std_logic lab=NCB}
 C {devices/lab_pin.sym} 620 150 2 0 {name=l25 sig_type=std_logic lab=VSS}
 N 620 180 620 225 {lab=NTX}
 N 620 225 620 270 {lab=NTX}
@@ -235,7 +235,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=NCB}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
 N 620 330 620 500 {lab=VSS}
 T {VBN: half of the OTA at 1/8, diode at the output} 780 -640 0 0 0.2 0.2 {}
@@ -303,11 +303,11 @@ C {devices/lab_pin.sym} 920 -420 2 0 {name=l53 sig_type=std_logic lab=VDD}
 N 920 -390 920 -360 {lab=TRX}
 N 920 -360 920 -330 {lab=TRX}
 C {devices/lab_pin.sym} 920 -360 2 0 {name=l54 sig_type=std_logic lab=TRX}
-T {input device 30/0.6 at VCMI} 940 -320 0 0 0.2 0.2 {}
+T {input device 80/0.35 at VCMI} 940 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M18
-L=0.6
-W=30
-nf=3
+L=0.35
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -320,8 +320,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l55 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 920 -300 2 0 {name=l56 sig_type=std_logic lab=TRX}
-N 920 -270 920 225 {lab=RNX}
+N 920 -270 920 225 {lab=VBNC}
 T {21/0.7, NMOS cascode copy} 840 140 0 0 0.2 0.2 {}
+T {VBNC: the copy of the folding node,} 840 245 0 0 0.2 0.2 {}
+T {reference of the cascode boosters} 840 262 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M13
 L=0.7
 W=21
@@ -336,16 +338,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 150 0 0 {name=l35 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l35 sig_type=std_logic lab=NCB}
 C {devices/lab_pin.sym} 820 150 2 0 {name=l36 sig_type=std_logic lab=VSS}
-N 820 180 820 225 {lab=RNX}
-N 820 225 820 270 {lab=RNX}
-C {devices/lab_pin.sym} 820 225 2 0 {name=l37 sig_type=std_logic lab=RNX}
+N 820 180 820 225 {lab=VBNC}
+N 820 225 820 270 {lab=VBNC}
+C {devices/lab_pin.sym} 820 225 2 0 {name=l37 sig_type=std_logic lab=VBNC}
 T {fixed sink over 8} 720 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M14
-L=1
-W=37.5
-nf=4
+L=0.5
+W=18.75
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,9 +363,9 @@ C {devices/lab_pin.sym} 820 300 2 0 {name=l39 sig_type=std_logic lab=VSS}
 N 820 330 820 500 {lab=VSS}
 T {CMFB sink over 8} 880 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M16
-L=1
-W=18.75
-nf=2
+L=0.5
+W=9.375
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,8 +378,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 880 300 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 920 300 2 0 {name=l51 sig_type=std_logic lab=VSS}
-N 820 225 920 225 {lab=RNX}
-N 920 225 920 270 {lab=RNX}
+N 820 225 920 225 {lab=VBNC}
+N 920 225 920 270 {lab=VBNC}
 N 920 330 920 500 {lab=VSS}
 T {VCMI: 20 uA into 20 kohm, near 0.4 V} 980 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -420 0 0 {name=M15
