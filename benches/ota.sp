@@ -63,6 +63,10 @@ lcfb    cfb cgp 1e12
 bcm     cm 0 v = v(vbn) + 20*((v(coutp) + v(coutn))/2 - v(vcm))
 lcm     cm ccmg 1e12
 
+* The boosted cascodes leave the solver a poor first guess at the swing
+* edges, so each operating point starts from its target outputs.
+.nodeset v(outp)={0.9+vod/2} v(outn)={0.9-vod/2} v(coutp)=0.9 v(coutn)=0.9
+
 .control
 set num_threads=1
 let u = 53e-15

@@ -70,29 +70,37 @@ OTA CMFB refresh     2      per output
 ---------
 
 The OTA is a fully differential folded cascode with a low-Vt PMOS input
-pair, drawn as two cells, ota_core and ota_cmfb, which the ota cell joins.
-The device sizes are given below.
+pair and gain-boosted NMOS cascodes, drawn as two cells, ota_core and
+ota_cmfb, which the ota cell joins. The device sizes are given below.
 
 ================================  ==============  ============================
 Device                            W/L (um)        Role
 ================================  ==============  ============================
 Tail                              4 x 920/2       about 0.95 mA
-Input pair                        240/0.6         low Vt
-Top sources                       960/2           0.22 mA each
+Input pair                        640/0.35        low Vt, weak inversion
+Top sources                       960/2           0.23 mA each
 PMOS cascodes                     960/2           VBPC from a replica
-NMOS cascodes                     168/0.7         folding-node pole
-Fixed sinks                       300/1           on VBN
-CMFB sinks                        150/1           about a third of the sink
+NMOS cascodes                     120/0.5         low Vt, gate from a booster
+Fixed sinks                       150/0.5         on VBN
+CMFB sinks                        75/0.5          about a third of the sink
+Booster tail                      60/2            15 uA
+Booster pair                      6/0.5           standard Vt
+Booster mirror                    4/1
 ================================  ==============  ============================
 
-The switched-capacitor CMFB uses two sense units and two refresh units per
-output, with the refresh units charged between VCM and VBN in PH1. The bias
-cell takes VBN from a 1/8 half-circuit copy of the OTA (tail, input device at
-VCMI, both cascodes, both sinks), so the output common mode stays at VCM,
-and VBP from 120 uA through a copy of a top source and its cascode. VBPC and
-VBNC are low-voltage cascode biases, VBPC with 60 uA so that the cascode gates
-charge quickly at start-up. VCMI is set by a high-resistance poly resistor
-near 0.4 V, with four MIM units of decoupling. There is no self-biased loop.
+Each booster compares its folding node with VBNC and drives its cascode
+gate, so the folding node is held at VBNC and the output resistance of the
+NMOS side rises by the booster gain. The switched-capacitor CMFB uses two
+sense units and two refresh units per output, with the refresh units
+charged between VCM and VBN in PH1. The bias cell takes VBN from a 1/8
+half-circuit copy of the OTA (tail, input device at VCMI, both cascodes,
+both sinks), so the output common mode stays at VCM, and VBNC is the
+folding node of that copy, so the sinks of the OTA and of the copy see the
+same drain voltage. VBP comes from 120 uA through a copy of a top source and
+its cascode. VBPC is a low-voltage cascode bias with 60 uA, so that the
+cascode gates charge quickly at start-up. VCMI is set by a high-resistance
+poly resistor near 0.4 V, with four MIM units of decoupling. There is no
+self-biased loop.
 
 The clock generator is a cross-coupled NOR latch with delay lines, giving
 early phases (PH1, PH2) for the virtual-ground switches, delayed phases

@@ -228,6 +228,59 @@ that showed them.
    Scratch ring decks run without the sign-off .spiceinit (numdgt and
    ngbehavior) read about 0.05 % low. Scratch runs now copy it.
 
+5.17 Plain folded cascode against the drawn loads
+   With the wiring of the drawn core added at the virtual grounds, X1, w and
+   the plates, the plain folded cascode (240/0.6 input pair, 64 dB) settled
+   with a time constant near 2.8 ns at tt, linear and not slew-limited, and
+   its finite gain added about 0.45 % to the fs/4 ringing error. A ring run
+   of the schematic with these loads lumped onto its nets read 1.83 % at
+   fs/4 (signoff sim ring, tt), close to the extracted 2.10 %. A shorter,
+   wider input pair settles fast but costs 3 dB of gain, and the gain row
+   already sat at 60.4 dB at ff_hot. The NMOS cascodes are now gain-boosted,
+   and the input pair is 640/0.35 in weak inversion. The same lumped ring
+   run reads 0.06 % (fs/6) and 0.01 % (fs/4).
+
+5.18 Booster level shift across corners
+   A first booster, a PMOS follower driving an NMOS common-source stage,
+   sets the folding node at the difference of two gate voltages. It moved
+   from 0.11 V at ss_cold to 0.43 V at ff_hot, which put the sinks in triode
+   at one end and cut the output swing at the other. Each booster is now a
+   standard-Vt PMOS pair that compares its folding node with VBNC and drives
+   the cascode gate from a mirror load. The folding node then sits at VBNC
+   within a few millivolts at every corner. The low-Vt cascode keeps its
+   gate below 0.95 V, inside the booster's output range.
+
+5.19 Booster loop in a bench with an ideal common-mode loop
+   In a trial deck whose output common mode was held by an ideal, wideband
+   feedback source, both boosters oscillated in common mode near 600 MHz.
+   With the switched-capacitor CMFB of the cell in place the same core
+   settles cleanly, so trial decks keep ota_cmfb in the loop.
+
+5.20 Phase margin of the light networks
+   The first boosted core (800/0.35 input pair, 300/1 sinks, 30 uA boosters)
+   left 43 degrees in the hold and gap networks at ss_cold (ota bench),
+   because the wide input drains and long sinks load the folding node and
+   the fast boosters add a doublet near crossover. The sinks are now
+   150/0.5 and 75/0.5, the input pair 640/0.35, and each booster runs on
+   15 uA. The ota bench then reads at least 67.1 degrees at ss_cold, 70.8
+   at tt and 70.1 at ff_hot, with 74.0 dB as the lowest gain over the swing
+   (schematic).
+
+5.22 Operating point at the swing edge
+   With the boosted cascodes, ngspice found no operating point for the ota
+   bench at -0.72 V differential output (gmin and source stepping failed at
+   tt and ss_cold), while +0.72 V converged. The bench now sets a nodeset
+   on the outputs at their target voltages, and all three points converge.
+
+5.21 Replica out of step with the resized core
+   After the sinks and the input pair were shortened, the bias replica
+   still copied the old devices, and the outputs sat 90 mV above VCM
+   (start-up bench, tt). The replica now copies the new input device and
+   sinks at 1/8, and its folding node is the boosters' reference, so the
+   sinks of the core and of the replica see the same drain voltage. The
+   start-up bench reads 8.3 mV (tt) and 8.5 mV (ff_hot) of final
+   common-mode error.
+
 6. Verification flow
 --------------------
 
