@@ -241,10 +241,13 @@ foreach {cell ports rows} $leaf {
 set ota_tail      {20   2    184}   ;# M1 to M4 together
 set ota_source    {20   2     48}   ;# M7, M8
 set ota_cascode   {20   2     48}   ;# M9, M10
-set ota_input     {10   0.6   24}   ;# M5, M6
-set ota_ncascode  {7    0.7   24}   ;# M11, M12
-set ota_cmsink    {10   1     15}   ;# M14, M15
-set ota_sink      {15   1     20}   ;# M13, M16
+set ota_input     {10   0.35  64}   ;# M5, M6
+set ota_ncascode  {5    0.5   24}   ;# M11, M12
+set ota_cmsink    {5    0.5   15}   ;# M14, M15
+set ota_sink      {7.5  0.5   20}   ;# M13, M16
+set ota_btail     {10   2      6}   ;# M17, M22
+set ota_bpair     {3    0.5    2}   ;# M18, M19, M23, M24
+set ota_bmirror   {4    1      1}   ;# M20, M21, M25, M26
 
 # width, length
 set ota_nswitch   {0.5  0.15}
@@ -254,8 +257,8 @@ set ota_pinverter {1    0.15}
 
 set ota_source_rows  2
 set ota_tail_rows    3
-set ota_cascode_rows 1
-set ota_sink_rows    2
+set ota_cascode_rows 2
+set ota_sink_rows    1
 
 # ---------------------------------------------------------------- geometry, um
 set ota_row_gap     1.4
@@ -270,6 +273,12 @@ set ota_core_west {VSS VDD CMC VBN VBNC VBPC VBP}
 set ota_core_east {OUTP VSS OUTN VDD PSP FOLDP TAIL FOLDN PSN INN INP}
 set ota_cmfb_west {VSS VDD CMC VBN PH2B PH1B RRN RRP LRN LRP PH2 PH1 VCM}
 set ota_cmfb_east {OUTP VSS OUTN}
+
+# Booster tails close on their own rail. The booster outputs and mirror
+# nodes run on metal3 trunks inside the rings, at these offsets from the
+# centre line that the cascode and booster rows share.
+set ota_local {BTN BTP}
+set ota_inner {BMN -2.4 BGN -1.2 BGP 1.2 BMP 2.4}
 
 # ---------------------------------------------------------------- device cells
 proc ota_width {net} { expr {$net in {VDD VSS} ? 0.8 : 0.3} }
@@ -344,6 +353,25 @@ proc ota_alternate {model w l nf source a b gate} {
         lappend columns [expr {$i % 2 ? $source : ($i / 2 % 2 ? $b : $a)}]
     }
     list $model $w $l [expr {2 * $nf}] $columns [lrepeat [expr {2 * $nf}] $gate]
+}
+
+# Two devices of even finger count, drains alternating as above with a at
+# both ends, so the two share one centroid; each finger takes the gate of
+# its drain.
+proc ota_interleave {model w l nf source a gate_a b gate_b} {
+    lassign [ota_alternate $model $w $l $nf $source $a $b -] - - - fingers columns
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        set drain [lindex $columns [expr {$i % 2 ? $i + 1 : $i}]]
+        lappend gates [expr {$drain eq $a ? $gate_a : $gate_b}]
+    }
+    list $model $w $l $fingers $columns $gates
+}
+
+# start of a row centred between the rings
+proc ota_centred {segments} {
+    global ota_ring_west ota_ring_east
+    expr {round(($ota_ring_west + $ota_ring_east - [ota_length $segments]) * 10) / 20.0}
 }
 
 proc ota_length {segments} {
@@ -540,14 +568,21 @@ proc ota_end {net y {port 1}} {
 # Supply rails run out to every trunk of their net, others to the nearest;
 # vias where a rail crosses its own ring.
 proc ota_wire {} {
-    global ota_rails ota_trunks ota_rings
+    global ota_rails ota_trunks ota_rings ota_local
+    foreach net $ota_local {
+        if {[llength [lsearch -all -index 0 $ota_rails $net]] > 1} { error "ota: $net needs a trunk" }
+    }
     foreach rail $ota_rails {
         lassign $rail net y width x1 x2
-        if {![dict exists $ota_trunks $net]} { error "ota: no trunk for $net" }
         set west $x1
         set east $x2
-        set trunks [dict get $ota_trunks $net]
-        if {$net ni {VDD VSS}} {
+        set trunks {}
+        if {[dict exists $ota_trunks $net]} {
+            set trunks [dict get $ota_trunks $net]
+        } elseif {$net ni $ota_local} {
+            error "ota: no trunk for $net"
+        }
+        if {$net ni {VDD VSS} && $trunks ne ""} {
             set centre [expr {($x1 + $x2) / 2}]
             set nearest [lindex $trunks 0]
             foreach trunk $trunks {
@@ -659,9 +694,11 @@ proc ota_finish {ports height} {
 # ---------------------------------------------------------------- row contents
 proc ota_patterns {} {
     global ota_tail ota_source ota_cascode ota_input ota_ncascode ota_cmsink ota_sink
+    global ota_btail ota_bpair ota_bmirror
     global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
     global ota_source_rows ota_tail_rows ota_cascode_rows ota_sink_rows ota_segment_gap
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_nswitches ota_pswitches
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
+    global ota_nswitches ota_pswitches
 
     lassign $ota_tail   tw tl tnf
     lassign $ota_source sw sl snf
@@ -699,19 +736,36 @@ proc ota_patterns {} {
         lappend ota_cascodes [list $a $b $a]
     }
 
+    # Each boosted cascode has its booster's mirror pair beside it. The
+    # pairs meet on the centre line, under the booster row, where each
+    # booster's input and reference pair sits over its mirror.
     lassign $ota_ncascode nw nl nnf
-    lassign $ota_cmsink   mw ml mnf
-    set a [ota_plain nfet_01v8 $nw $nl [expr {$nnf / 2}] FOLDN OUTN VBNC]
-    set b [ota_plain nfet_01v8 $nw $nl $nnf FOLDP OUTP VBNC]
-    set ota_ncascodes [list [list [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC] $a $b $a]]
+    lassign $ota_bmirror  ow ol onf
+    set ota_ncascodes [list [list \
+        [ota_plain nfet_01v8_lvt $nw $nl $nnf FOLDN OUTN BGN] \
+        [ota_alternate nfet_01v8 $ow $ol $onf VSS BMN BGN BMN] \
+        [ota_alternate nfet_01v8 $ow $ol $onf VSS BGP BMP BMP] \
+        [ota_plain nfet_01v8_lvt $nw $nl $nnf FOLDP OUTP BGP]]]
 
-    lassign $ota_sink kw kl knf
+    lassign $ota_btail bw bl bnf
+    lassign $ota_bpair pw pl pnf
+    set ota_boosters [list [list \
+        [ota_plain pfet_01v8_lvt $bw $bl $bnf VDD BTN VBP] \
+        [ota_interleave pfet_01v8 $pw $pl $pnf BTN BGN FOLDN BMN VBNC] \
+        [ota_interleave pfet_01v8 $pw $pl $pnf BTP BGP FOLDP BMP VBNC] \
+        [ota_plain pfet_01v8_lvt $bw $bl $bnf VDD BTP VBP]]]
+
+    # the CMFB sinks close the last sink row
+    lassign $ota_sink   kw kl knf
+    lassign $ota_cmsink mw ml mnf
     set ota_sinks {}
     for {set r 0} {$r < $ota_sink_rows} {incr r} {
         set units [ota_abba [ota_share [expr {$knf / 2}] $ota_sink_rows $r] [expr {$r % 2}]]
         lassign [ota_units $units VSS {A {FOLDN VBN} B {FOLDP VBN}}] columns gates
         lappend ota_sinks [list [list nfet_01v8 $kw $kl [llength $gates] $columns $gates]]
     }
+    set last [lindex $ota_sinks end]
+    lset ota_sinks end [lappend last [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC]]
 
     # switches: drain, gate, source
     set ota_nswitches {}
@@ -737,10 +791,10 @@ proc ota_patterns {} {
 # ---------------------------------------------------------------- frame
 # Both parts share the x frame, so their common trunks meet end to end.
 proc ota_frame {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
     global ota_core_west ota_cmfb_west ota_ring_gap ota_ring_west ota_ring_east ota_row_west
     set length 0.0
-    foreach rows [list $ota_mirror $ota_inputs $ota_cascodes $ota_ncascodes $ota_sinks] {
+    foreach rows [list $ota_mirror $ota_inputs $ota_cascodes $ota_ncascodes $ota_sinks $ota_boosters] {
         foreach segments $rows { set length [expr {max($length, [ota_length $segments])}] }
     }
     set channel 0.0
@@ -755,22 +809,24 @@ proc ota_frame {} {
 }
 
 # ---------------------------------------------------------------- core
-# NMOS rows at the bottom, then the PMOS cascodes, the input pair in its
-# own well and the current sources under the VDD rail.
+# NMOS rows at the bottom, then the boosters and PMOS cascodes, the input
+# pair in its own well and the current sources under the VDD rail.
 proc draw_ota_core {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
     global ota_core_west ota_core_east ota_shared ota_row_gap ota_ring_gap ota_block_gap
-    global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span
+    global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span ota_trunks ota_inner
     ota_begin ota_core $ota_core_west $ota_core_east
     lassign $ota_outer outer_west outer_east
 
     # ------------------------------------------------ NMOS rows
+    # sinks from the west end, the boosted cascodes on the centre line
     set gaps {}
     set ring_low 3.8
     set y [expr {$ring_low + $ota_ring_gap}]
     set r 0
     foreach segments [concat $ota_sinks $ota_ncascodes] {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
+        set x [expr {$r < [llength $ota_sinks] ? $ota_row_west : [ota_centred $segments]}]
+        set top [ota_row $x $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
@@ -778,13 +834,22 @@ proc draw_ota_core {} {
     ota_ring VSS p $ota_ring_west $ring_low $ota_ring_east $high [lrange $gaps 0 end-1]
     set pad(VBN)  [lindex $gaps 0]
     set pad(OUTP) [lindex $gaps 0]
-    set pad(VBNC) [lindex $gaps end-1]
 
-    # ------------------------------------------------ PMOS cascodes
+    # ------------------------------------------------ boosters and PMOS cascodes
+    # The booster row comes first, over the NMOS cascodes, and the inner
+    # trunks join the two rows across the rings.
     set low [expr {$high + $ota_block_gap}]
     set pad(OUTN) [expr {($high + $low) / 2}]
+    set pad(VBNC) $pad(OUTN)
     set y [expr {$low + $ota_ring_gap}]
-    set gaps {}
+    set segments [lindex $ota_boosters 0]
+    set top [ota_row [ota_centred $segments] $y $segments {VDD BTN BTP BGN BGP BMN BMP}]
+    set centre [expr {($ota_ring_west + $ota_ring_east) / 2}]
+    foreach {net offset} $ota_inner {
+        dict lappend ota_trunks $net [list [expr {$centre + $offset}] 0.5]
+    }
+    set y [expr {$top + $ota_row_gap}]
+    set gaps [list [expr {$top + $ota_row_gap / 2}]]
     set r 0
     foreach segments $ota_cascodes {
         set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
