@@ -368,10 +368,13 @@ proc ota_interleave {model w l nf source a gate_a b gate_b} {
     list $model $w $l $fingers $columns $gates
 }
 
-# start of a row centred between the rings
-proc ota_centred {segments} {
-    global ota_ring_west ota_ring_east
-    expr {round(($ota_ring_west + $ota_ring_east - [ota_length $segments]) * 10) / 20.0}
+# Start of a row that ends at the east ring, or of one centred on a line
+# half a width from it. Rows keep to the east, where the signal trunks are.
+proc ota_east {segments {width 0}} {
+    global ota_ring_east ota_ring_gap
+    set length [ota_length $segments]
+    set width [expr {max($width, $length)}]
+    expr {round(($ota_ring_east - $ota_ring_gap - ($width + $length) / 2) * 20) / 20.0}
 }
 
 proc ota_length {segments} {
@@ -819,13 +822,15 @@ proc draw_ota_core {} {
     lassign $ota_outer outer_west outer_east
 
     # ------------------------------------------------ NMOS rows
-    # sinks from the west end, the boosted cascodes on the centre line
+    # The boosted cascodes and the booster row share one centre line.
+    set booster [lindex $ota_boosters 0]
+    set width [expr {max([ota_length $booster], [ota_length [lindex $ota_ncascodes end]])}]
     set gaps {}
     set ring_low 3.8
     set y [expr {$ring_low + $ota_ring_gap}]
     set r 0
     foreach segments [concat $ota_sinks $ota_ncascodes] {
-        set x [expr {$r < [llength $ota_sinks] ? $ota_row_west : [ota_centred $segments]}]
+        set x [ota_east $segments [expr {$r < [llength $ota_sinks] ? 0 : $width}]]
         set top [ota_row $x $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
@@ -842,9 +847,8 @@ proc draw_ota_core {} {
     set pad(OUTN) [expr {($high + $low) / 2}]
     set pad(VBNC) $pad(OUTN)
     set y [expr {$low + $ota_ring_gap}]
-    set segments [lindex $ota_boosters 0]
-    set top [ota_row [ota_centred $segments] $y $segments {VDD BTN BTP BGN BGP BMN BMP}]
-    set centre [expr {($ota_ring_west + $ota_ring_east) / 2}]
+    set top [ota_row [ota_east $booster $width] $y $booster {VDD BTN BTP BGN BGP BMN BMP}]
+    set centre [expr {$ota_ring_east - $ota_ring_gap - $width / 2}]
     foreach {net offset} $ota_inner {
         dict lappend ota_trunks $net [list [expr {$centre + $offset}] 0.5]
     }
@@ -852,7 +856,7 @@ proc draw_ota_core {} {
     set gaps [list [expr {$top + $ota_row_gap / 2}]]
     set r 0
     foreach segments $ota_cascodes {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
+        set top [ota_row [ota_east $segments] $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
@@ -865,9 +869,11 @@ proc draw_ota_core {} {
     # loads TAIL with its junction to the substrate.
     set low [expr {$high + $ota_block_gap}]
     set pad(INN) [expr {($high + $low) / 2}]
-    set top [ota_row $ota_row_west $low [lindex $ota_inputs 0] {FOLDN TAIL FOLDP} 0.8]
+    set segments [lindex $ota_inputs 0]
+    set x [ota_east $segments]
+    set top [ota_row $x $low $segments {FOLDN TAIL FOLDP} 0.8]
     lassign $ota_span base crest
-    ota_ring TAIL n $ota_ring_west [expr {$base - 0.6}] [expr {$ota_row_west + [ota_length [lindex $ota_inputs 0]] + $ota_ring_gap}] [expr {$crest + 0.6}] {} 1
+    ota_ring TAIL n [expr {$x - $ota_ring_gap}] [expr {$base - 0.6}] $ota_ring_east [expr {$crest + 0.6}] {} 1
     set high [expr {$top + $ota_ring_gap}]
 
     # ------------------------------------------------ tail and current sources
@@ -877,7 +883,7 @@ proc draw_ota_core {} {
     set gaps {}
     set r 0
     foreach segments $ota_mirror {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
+        set top [ota_row [ota_east $segments] $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
