@@ -1097,59 +1097,58 @@ set int2_rows {
 
 # ================================================================ switch bands
 # Switches per band, west to east, as cell and nets in port order. Every
-# band's nets run on metal4 slots to their trunks beside the arrays.
+# band's nets run on metal4 slots to their trunks beside the arrays. Each
+# capacitor's switches sit in the bands of its rows where the slots and the
+# band width allow, which keeps its trunks short; bands 0 and 9 stay empty.
 set bands {
-    0 {
-        {4 swt lc1fp VCM PH2D PH2DB VDD VSS}  {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
-        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
-        {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
-    }
     1 {
+        {4 swt lc1fp VCM PH2D PH2DB VDD VSS}
         {1 swt la0p INP PH2D PH2DB VDD VSS}   {1 swp la0p VREFP dyn VDD}
         {1 swn la0p VREFN dyb VSS}
         {1 swt la0n INN PH2D PH2DB VDD VSS}   {1 swp la0n VREFP dybn VDD}
         {1 swn la0n VREFN dy VSS}
     }
     2 {
+        {2 swn rc1fp VCMI PH1 VSS}            {2 swn rc1fn VCMI PH1 VSS}
         {2 swt lc1fp VCM PH2D PH2DB VDD VSS}  {2 swt lc1fn VCM PH2D PH2DB VDD VSS}
         {2 swt lc1sp VCM gl glb VDD VSS}      {2 swt lc1sn VCM gl glb VDD VSS}
-        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
     }
     3 {
         {4 swn rc1fp g1b PH2 VSS}             {4 swn rc1fn g1a PH2 VSS}
         {1 swn g1a VCMI rst VSS}              {1 swn g1b VCMI rst VSS}
         {2 swn rc0p g2a PH1 VSS}              {2 swn rc0n g2b PH1 VSS}
-        {1 swn g2a VCMI rst VSS}              {1 swn g2b VCMI rst VSS}
+        {2 swn rc0p VCMI PH2 VSS}             {2 swn rc0n VCMI PH2 VSS}
     }
     4 {
         {2 swt lc0p X1P PH2D PH2DB VDD VSS}   {1 swt X1P VCM rst rstn VDD VSS}
         {2 swt lc1fp wp PH1D PH1DB VDD VSS}   {2 swt lc1sp wp gw gwn VDD VSS}
+        {2 swt lc0p VCM PH1D PH1DB VDD VSS}
         {1 swt wp VCM rst rstn VDD VSS}
     }
     5 {
         {2 swt lc0n X1N PH2D PH2DB VDD VSS}   {1 swt X1N VCM rst rstn VDD VSS}
         {2 swt lc1fn wn PH1D PH1DB VDD VSS}   {2 swt lc1sn wn gw gwn VDD VSS}
+        {2 swt lc0n VCM PH1D PH1DB VDD VSS}
         {1 swt wn VCM rst rstn VDD VSS}
     }
     6 {
         {4 swn rc1sp g1b ggv VSS}             {4 swn rc1sn g1a ggv VSS}
         {1 swn ra0p g1a PH1 VSS}              {1 swn ra0n g1b PH1 VSS}
         {1 swn ra1p g2a PH1 VSS}              {1 swn ra1n g2b PH1 VSS}
+        {1 swn ra0p VCMI PH2 VSS}             {1 swn ra0n VCMI PH2 VSS}
+        {1 swn g2a VCMI rst VSS}              {1 swn g2b VCMI rst VSS}
+        {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
     }
     7 {
         {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
         {2 swn rc1sp VCMI grv VSS}            {2 swn rc1sn VCMI grv VSS}
     }
     8 {
+        {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
         {1 swt la1p INP PH2D PH2DB VDD VSS}   {1 swp la1p VREFP dyn VDD}
         {1 swn la1p VREFN dyb VSS}
         {1 swt la1n INN PH2D PH2DB VDD VSS}   {1 swp la1n VREFP dybn VDD}
         {1 swn la1n VREFN dy VSS}
-    }
-    9 {
-        {2 swt lc0p VCM PH1D PH1DB VDD VSS}   {2 swt lc0n VCM PH1D PH1DB VDD VSS}
-        {2 swn rc0p VCMI PH2 VSS}             {2 swn rc0n VCMI PH2 VSS}
-        {1 swn ra0p VCMI PH2 VSS}             {1 swn ra0n VCMI PH2 VSS}
     }
     gate0 {
         {1 nand3 PH1D VALID Y dyn VDD VSS}    {1 inv dyn dy VDD VSS}
@@ -1211,7 +1210,7 @@ proc slot_width {cell} {
     expr {max($x2 - $x1, [llength $leaf_ports($cell)] * $stub_pitch + 0.1) + 0.8}
 }
 set switch_w 0.0
-foreach b {0 1 2 3 4 5 6 7 8 9} {
+foreach b {1 2 3 4 5 6 7 8} {
     set w 0.0
     foreach item [dict get $bands $b] { set w [expr {$w + [lindex $item 0] * [slot_width [lindex $item 1]]}] }
     set switch_w [expr {max($switch_w, $w)}]
@@ -1368,7 +1367,7 @@ proc draw_band {items x0 y} {
         hline metal4 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $by 0.2
     }
 }
-foreach b {0 1 2 3 4 5 6 7 8 9} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
+foreach b {1 2 3 4 5 6 7 8} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
 foreach g {gate0 gate1} { draw_band [dict get $bands $g] 1.0 $gate_y($g) }
 
 # ---------------------------------------------------------------- OTAs
