@@ -1140,8 +1140,8 @@ set bands {
         {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
     }
     7 {
-        {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
         {2 swn rc1sp VCMI grv VSS}            {2 swn rc1sn VCMI grv VSS}
+        {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
     }
     8 {
         {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
