@@ -392,7 +392,7 @@ proc ota_length {segments} {
 # the row's top. Rails listed in order come first, nearest the devices.
 # An inset leaves room for a ring between the devices and their rails;
 # ota_span then holds the diffusion bottom and the gate pads' top.
-proc ota_row {x y segments {order {}} {inset 0}} {
+proc ota_row {x y segments {order {}} {inset 0} {spread 0}} {
     global ota_geometry ota_rails ota_segment_gap ota_cell ota_span
     set drops {}
     set rises {}
@@ -441,8 +441,9 @@ proc ota_row {x y segments {order {}} {inset 0}} {
     set top [expr {$high + 0.4 + $inset}]
     foreach net [unique [lmap r $rises {lindex $r 1}]] {
         set above($net) [expr {$top + 0.15}]
-        set top [expr {$top + 0.6}]
+        set top [expr {$top + 0.6 + $spread}]
     }
+    set top [expr {$top - $spread}]
 
     # drops, rises and dummy ties
     foreach d $drops {
@@ -866,12 +867,13 @@ proc draw_ota_core {} {
 
     # ------------------------------------------------ input pair in its own well
     # The ring hugs the devices and the rails stay out of the well, which
-    # loads TAIL with its junction to the substrate.
+    # loads TAIL with its junction to the substrate. The two gate rails are
+    # spread 1.5 um apart to keep the coupling between the inputs low.
     set low [expr {$high + $ota_block_gap}]
     set pad(INN) [expr {($high + $low) / 2}]
     set segments [lindex $ota_inputs 0]
     set x [ota_east $segments]
-    set top [ota_row $x $low $segments {FOLDN TAIL FOLDP} 0.8]
+    set top [ota_row $x $low $segments {FOLDN TAIL FOLDP} 0.8 0.9]
     lassign $ota_span base crest
     ota_ring TAIL n [expr {$x - $ota_ring_gap}] [expr {$base - 0.6}] $ota_ring_east [expr {$crest + 0.6}] {} 1
     set high [expr {$top + $ota_ring_gap}]
