@@ -265,6 +265,7 @@ set ota_row_gap     1.4
 set ota_segment_gap 1.0
 set ota_ring_gap    0.8
 set ota_block_gap   2.2
+set ota_well_gap    4.0
 set ota_cap_pitch   8.1
 
 # trunk columns, from the rings outward; the common nets lead
@@ -377,11 +378,16 @@ proc ota_east {segments {width 0}} {
     expr {round(($ota_ring_east - $ota_ring_gap - ($width + $length) / 2) * 20) / 20.0}
 }
 
+# a segment {gap L} leaves L between its neighbours
 proc ota_length {segments} {
     global ota_segment_gap
     set length [expr {-$ota_segment_gap}]
     foreach segment $segments {
         lassign $segment model w l nf
+        if {$model eq "gap"} {
+            set length [expr {$length + $w - $ota_segment_gap}]
+            continue
+        }
         set length [expr {$length + $nf * ($l + 0.29) + $ota_segment_gap}]
     }
     return $length
@@ -389,10 +395,11 @@ proc ota_length {segments} {
 
 # ---------------------------------------------------------------- rows
 # Devices on one diffusion baseline from (x, y), rails included; returns
-# the row's top. Rails listed in order come first, nearest the devices.
+# the row's top. Rails listed in order (under the row) and lift (over it)
+# come first, nearest the devices; a spaced rail keeps 1.5 um to the next.
 # An inset leaves room for a ring between the devices and their rails;
 # ota_span then holds the diffusion bottom and the gate pads' top.
-proc ota_row {x y segments {order {}} {inset 0} {spread 0}} {
+proc ota_row {x y segments {order {}} {inset 0} {lift {}} {spaced {}}} {
     global ota_geometry ota_rails ota_segment_gap ota_cell ota_span
     set drops {}
     set rises {}
@@ -401,6 +408,10 @@ proc ota_row {x y segments {order {}} {inset 0} {spread 0}} {
     set column $x
     foreach segment $segments {
         lassign $segment model w l nf columns gates strap
+        if {$model eq "gap"} {
+            set column [expr {$column + $w - $ota_segment_gap}]
+            continue
+        }
         if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} { error "ota: $model pattern does not fit $nf fingers" }
         set name [ota_mos $model $w $l $nf [expr {$strap eq "" ? 0 : $strap}]]
         lassign $ota_geometry($name) pitch bottom pad
@@ -439,11 +450,15 @@ proc ota_row {x y segments {order {}} {inset 0} {spread 0}} {
     foreach t $ties { set high [expr {max($high, $base + [lindex $t 3])}] }
     set ota_span [list $base $high]
     set top [expr {$high + 0.4 + $inset}]
-    foreach net [unique [lmap r $rises {lindex $r 1}]] {
+    set nets [unique [lmap r $rises {lindex $r 1}]]
+    set nets [concat [lmap net $lift { expr {$net in $nets ? $net : [continue]} }] $nets]
+    set last {}
+    foreach net [unique $nets] {
         set above($net) [expr {$top + 0.15}]
-        set top [expr {$top + 0.6 + $spread}]
+        set last [expr {$net in $spaced ? 0.9 : 0.0}]
+        set top [expr {$top + 0.6 + $last}]
     }
-    set top [expr {$top - $spread}]
+    if {$last ne ""} { set top [expr {$top - $last}] }
 
     # drops, rises and dummy ties
     foreach d $drops {
@@ -477,8 +492,9 @@ proc ota_row {x y segments {order {}} {inset 0} {spread 0}} {
 # Tap ring on the centre line of a rectangle, with straps across it at the
 # given heights, so that no diffusion is 15 um from a tap; an n ring brings
 # its n-well. A bare ring stops at the local interconnect, so metal1 drops
-# and rises can cross it; it meets metal1 only where it is tied.
-proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0}} {
+# and rises can cross it; it meets metal1 only where it is tied, to the
+# trunks on the sides given.
+proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0} {sides {w e}}} {
     global ota_rings
     set tap     [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -510,7 +526,7 @@ proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0}} {
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
-    lappend ota_rings [list $net $x1 $y1 $x2 $y2 $bare]
+    lappend ota_rings [list $net $x1 $y1 $x2 $y2 $bare $sides]
 }
 
 # ---------------------------------------------------------------- wiring
@@ -616,10 +632,11 @@ proc ota_wire {} {
 
     # each ring tied at its bottom side to the trunks of its net
     foreach ring $ota_rings {
-        lassign $ring net x1 y1 x2 y2 bare
+        lassign $ring net x1 y1 x2 y2 bare sides
         if {![dict exists $ota_trunks $net]} continue
         foreach trunk [dict get $ota_trunks $net] {
             lassign $trunk tx tw
+            if {($tx < $x1 && "w" ni $sides) || ($tx > $x2 && "e" ni $sides)} continue
             set sx [expr {$tx < $x1 ? $x1 : $x2}]
             if {$tx > $x1 && $tx < $x2} { set sx $tx }
             rect metal2 [expr {min($sx - 0.25, $tx - $tw / 2)}] [expr {$y1 - 0.2}] [expr {max($sx + 0.25, $tx + $tw / 2)}] [expr {$y1 + 0.2}]
@@ -701,8 +718,8 @@ proc ota_patterns {} {
     global ota_btail ota_bpair ota_bmirror
     global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
     global ota_source_rows ota_tail_rows ota_cascode_rows ota_sink_rows ota_segment_gap
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
-    global ota_nswitches ota_pswitches
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters ota_strip
+    global ota_nswitches ota_pswitches ota_well_gap
 
     lassign $ota_tail   tw tl tnf
     lassign $ota_source sw sl snf
@@ -759,6 +776,10 @@ proc ota_patterns {} {
         [ota_interleave pfet_01v8 $pw $pl $pnf BTP BGP FOLDP BMP VBNC] \
         [ota_plain pfet_01v8_lvt $bw $bl $bnf VDD BTP VBP]]]
 
+    # The booster PMOS share the input pair's row, west of it in a well of
+    # their own.
+    set ota_strip [concat [lindex $ota_boosters 0] [list [list gap $ota_well_gap]] [lindex $ota_inputs 0]]
+
     # the CMFB sinks close the last sink row
     lassign $ota_sink   kw kl knf
     lassign $ota_cmsink mw ml mnf
@@ -795,10 +816,10 @@ proc ota_patterns {} {
 # ---------------------------------------------------------------- frame
 # Both parts share the x frame, so their common trunks meet end to end.
 proc ota_frame {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
+    global ota_mirror ota_strip ota_cascodes ota_ncascodes ota_sinks
     global ota_core_west ota_cmfb_west ota_ring_gap ota_ring_west ota_ring_east ota_row_west
     set length 0.0
-    foreach rows [list $ota_mirror $ota_inputs $ota_cascodes $ota_ncascodes $ota_sinks $ota_boosters] {
+    foreach rows [list $ota_mirror [list $ota_strip] $ota_cascodes $ota_ncascodes $ota_sinks] {
         foreach segments $rows { set length [expr {max($length, [ota_length $segments])}] }
     }
     set channel 0.0
@@ -813,48 +834,63 @@ proc ota_frame {} {
 }
 
 # ---------------------------------------------------------------- core
-# NMOS rows at the bottom, then the boosters and PMOS cascodes, the input
-# pair in its own well and the current sources under the VDD rail.
+# NMOS rows at the bottom, then the input pair with the booster PMOS, the
+# PMOS cascodes and the current sources under the VDD rail.
 proc draw_ota_core {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters
+    global ota_mirror ota_strip ota_cascodes ota_ncascodes ota_sinks ota_boosters
     global ota_core_west ota_core_east ota_shared ota_row_gap ota_ring_gap ota_block_gap
     global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span ota_trunks ota_inner
+    global ota_segment_gap ota_rails
     ota_begin ota_core $ota_core_west $ota_core_east
     lassign $ota_outer outer_west outer_east
 
-    # ------------------------------------------------ NMOS rows
-    # The boosted cascodes and the booster row share one centre line.
+    # The input row ends at the east ring; the boosted cascodes and their
+    # mirrors sit on the boosters' centre line under it.
     set booster [lindex $ota_boosters 0]
-    set width [expr {max([ota_length $booster], [ota_length [lindex $ota_ncascodes end]])}]
+    set strip_x [ota_east $ota_strip]
+    set booster_x2 [expr {$strip_x + [ota_length $booster]}]
+    set input_x [expr {$strip_x + [ota_length [lrange $ota_strip 0 [llength $booster]]] + $ota_segment_gap}]
+    set centre [expr {($strip_x + $booster_x2) / 2}]
+
+    # ------------------------------------------------ NMOS rows
     set gaps {}
     set ring_low 3.8
     set y [expr {$ring_low + $ota_ring_gap}]
     set r 0
     foreach segments [concat $ota_sinks $ota_ncascodes] {
-        set x [ota_east $segments [expr {$r < [llength $ota_sinks] ? 0 : $width}]]
+        set x [expr {$r < [llength $ota_sinks] ? [ota_east $segments] : round(($centre - [ota_length $segments] / 2) * 20) / 20.0}]
         set top [ota_row $x $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
     set high [expr {$top + $ota_ring_gap}]
     ota_ring VSS p $ota_ring_west $ring_low $ota_ring_east $high [lrange $gaps 0 end-1]
-    set pad(VBN)  [lindex $gaps 0]
-    set pad(OUTP) [lindex $gaps 0]
+    set pad(VBN) [lindex $gaps 0]
 
-    # ------------------------------------------------ boosters and PMOS cascodes
-    # The booster row comes first, over the NMOS cascodes, and the inner
-    # trunks join the two rows across the rings.
+    # ------------------------------------------------ input pair and boosters
+    # Each part hugs its own well ring and keeps its rails outside; the
+    # booster well ties west only, clear of the input well's tie. The inner
+    # trunks join the boosters to the mirrors under them. The input pads
+    # continue the gate rails, whose trunks are the outermost.
     set low [expr {$high + $ota_block_gap}]
-    set pad(OUTN) [expr {($high + $low) / 2}]
-    set pad(VBNC) $pad(OUTN)
-    set y [expr {$low + $ota_ring_gap}]
-    set top [ota_row [ota_east $booster $width] $y $booster {VDD BTN BTP BGN BGP BMN BMP}]
-    set centre [expr {$ota_ring_east - $ota_ring_gap - $width / 2}]
+    set pad(OUTP) [expr {($high + $low) / 2}]
+    set pad(VBNC) $pad(OUTP)
+    set top [ota_row $strip_x $low $ota_strip {FOLDN TAIL FOLDP VDD BTN BTP BGN BGP BMN BMP} 0.8 \
+        {INN INP VBP VBNC FOLDN FOLDP} {INN INP}]
+    lassign $ota_span base crest
+    foreach net {INN INP} { set pad($net) [lindex [lsearch -index 0 -inline $ota_rails $net] 1] }
+    ota_ring VDD  n [expr {$strip_x - $ota_ring_gap}] [expr {$base - 0.6}] [expr {$booster_x2 + $ota_ring_gap}] [expr {$crest + 0.6}] {} 1 w
+    ota_ring TAIL n [expr {$input_x - $ota_ring_gap}] [expr {$base - 0.6}] $ota_ring_east [expr {$crest + 0.6}] {} 1
     foreach {net offset} $ota_inner {
         dict lappend ota_trunks $net [list [expr {$centre + $offset}] 0.5]
     }
-    set y [expr {$top + $ota_row_gap}]
-    set gaps [list [expr {$top + $ota_row_gap / 2}]]
+    set high [expr {$top + $ota_ring_gap}]
+
+    # ------------------------------------------------ PMOS cascodes
+    set low [expr {$high + $ota_block_gap}]
+    set pad(OUTN) [expr {($high + $low) / 2}]
+    set y [expr {$low + $ota_ring_gap}]
+    set gaps {}
     set r 0
     foreach segments $ota_cascodes {
         set top [ota_row [ota_east $segments] $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
@@ -865,22 +901,9 @@ proc draw_ota_core {} {
     ota_ring VDD n $ota_ring_west $low $ota_ring_east $high [lrange $gaps 0 end-1]
     set pad(VBPC) [lindex $gaps 0]
 
-    # ------------------------------------------------ input pair in its own well
-    # The ring hugs the devices and the rails stay out of the well, which
-    # loads TAIL with its junction to the substrate. The two gate rails are
-    # spread 1.5 um apart to keep the coupling between the inputs low.
-    set low [expr {$high + $ota_block_gap}]
-    set pad(INN) [expr {($high + $low) / 2}]
-    set segments [lindex $ota_inputs 0]
-    set x [ota_east $segments]
-    set top [ota_row $x $low $segments {FOLDN TAIL FOLDP} 0.8 0.9]
-    lassign $ota_span base crest
-    ota_ring TAIL n [expr {$x - $ota_ring_gap}] [expr {$base - 0.6}] $ota_ring_east [expr {$crest + 0.6}] {} 1
-    set high [expr {$top + $ota_ring_gap}]
-
     # ------------------------------------------------ tail and current sources
     set low [expr {$high + $ota_block_gap}]
-    set pad(INP) [expr {($high + $low) / 2}]
+    set close [expr {($high + $low) / 2}]
     set y [expr {$low + $ota_ring_gap}]
     set gaps {}
     set r 0
@@ -897,7 +920,7 @@ proc draw_ota_core {} {
 
     # ------------------------------------------------ substrate ring, rail, ports
     # closed under the current sources, whose n-well ring takes the top
-    ota_ring VSS p $outer_west 1.2 $outer_east $pad(INP)
+    ota_ring VSS p $outer_west 1.2 $outer_east $close
     ota_rail VDD [expr {$height - 2.4}] $height
     foreach net {VBN VBNC VBP VBPC} { ota_pad $net $pad($net) w }
     foreach net {INP INN OUTP OUTN} { ota_pad $net $pad($net) e }
