@@ -1279,8 +1279,9 @@ proc hline {layer x1 x2 y half} {
 # ---------------------------------------------------------------- arrays
 # Top plates rise on metal4 stubs to metal5 tracks at +-4.4, clear of the
 # units, so the two top-plate nets of a row stay 7 um apart. Bottom plates
-# drop by via2 to metal2 tracks at -+0.8 under the plates, dummies to the
-# VSS track at 0.
+# reach metal2 tracks at -+3.3 through metal3 tabs, beside the units, so no
+# track runs under the other net's plates; dummies drop to the VSS track at
+# 0.
 load resonator
 set unit [device cap_mim_m3_1 5 5 1]
 load resonator
@@ -1291,7 +1292,7 @@ proc draw_array {rows x0 west east} {
         if {$line eq ""} continue
         set y $band_y($b)
         set letters [unique [lsearch -all -inline -not [split $line {}] D]]
-        foreach letter $letters top [lrange {4.4 -4.4} 0 [llength $letters]-1] bottom {-0.8 0.8} {
+        foreach letter $letters top [lrange {4.4 -4.4} 0 [llength $letters]-1] bottom {-3.3 3.3} {
             if {$letter eq ""} continue
             lassign [dict get $plates $letter] tnet bnet
             dict set tracks $tnet [list metal5 [expr {$y + $top}]]
@@ -1309,6 +1310,7 @@ proc draw_array {rows x0 west east} {
                 set side [expr {$top > 0 ? 1 : -1}]
                 rect metal4 [expr {$cx - 1.33}] [expr {$y + $side * 1.5}] [expr {$cx - 0.13}] [expr {$y + $top + $side * 0.6}]
                 via via4 [expr {$cx - 0.73}] [expr {$y + $top}]
+                rect metal3 [expr {$cx + 2.1}] [expr {$y - $side * 2.5}] [expr {$cx + 2.6}] [expr {$y + $bottom - $side * 0.25}]
                 via via2 [expr {$cx + 2.35}] [expr {$y + $bottom}]
             }
         }
