@@ -1199,12 +1199,12 @@ set ports   {INP INN X1P X1N Y YB VALID RANGE RST_N VREFP VREFN VCM VCMI VBN VBN
 
 # trunk channels, in order from west to east
 set channel(o1) {VSS VDD PH2 PH1 VBPC VBP VBNC VBN VCM}
-set channel(w1) {g1a g1b X1P X1N}
+set channel(w1) {g1a g1b X1P X1N VSS}
 set channel(c1) {X1P X1N g1a g1b ra0p ra0n la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
                  dyn dy dyb dybn rst rstn gw gwn gl glb grv ggv
                  VALID Y YB RST_N RANGE INP INN VREFP VREFN VCM VCMI PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS}
 set channel(c2) {VSS g2a g2b wp wn ra1p ra1n la1p la1n rc0p rc0n lc0p lc0n}
-set channel(w2) {wn wp g2b g2a}
+set channel(w2) {VSS wn wp g2b g2a}
 set channel(o2) {VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
 
 set gate_y(gate0) 9.0
@@ -1299,37 +1299,53 @@ proc draw_array {rows x0 west east} {
             dict set tracks $bnet [list metal2 [expr {$y + $bottom}]]
             dict set offsets $letter [list $top $bottom]
         }
+        set reach {}
         foreach letter [split $line {}] c [lsearch -all [split $line {}] *] {
             set cx [expr {$x0 + 3.43 + $c * $unit_pitch}]
             place $unit $cx $y
             if {$letter eq "D"} {
                 rect metal4 [expr {$cx + 1.0}] [expr {$y - 0.4}] [expr {$cx + 3.2}] [expr {$y + 0.4}]
                 via via2 [expr {$cx + 2.35}] $y
+                dict lappend reach VSS [expr {$cx + 2.35}]
             } else {
                 lassign [dict get $offsets $letter] top bottom
+                lassign [dict get $plates $letter] tnet bnet
                 set side [expr {$top > 0 ? 1 : -1}]
                 rect metal4 [expr {$cx - 1.33}] [expr {$y + $side * 1.5}] [expr {$cx - 0.13}] [expr {$y + $top + $side * 0.6}]
                 via via4 [expr {$cx - 0.73}] [expr {$y + $top}]
                 rect metal3 [expr {$cx + 2.1}] [expr {$y - $side * 2.5}] [expr {$cx + 2.6}] [expr {$y + $bottom - $side * 0.25}]
                 via via2 [expr {$cx + 2.35}] [expr {$y + $bottom}]
+                dict lappend reach $tnet [expr {$cx - 0.73}]
+                dict lappend reach $bnet [expr {$cx + 2.35}]
             }
         }
 
-        # tracks run to the trunks on either side
-        set x1 $x0
-        set x2 [expr {$x0 + [string length $line] * $unit_pitch}]
+        # Tracks run from their own units to the trunks on either side. The
+        # dummies at the row's ends take the VSS trunk on their own side,
+        # so the VSS track stays out from under the units.
+        set columns [split $line {}]
+        set first [lsearch -not $columns D]
+        set last  [expr {[llength $columns] - 1 - [lsearch -not [lreverse $columns] D]}]
+        set split [expr {$first >= 0 && [lsearch [lrange $columns $first $last] D] < 0}]
         dict set tracks VSS [list metal2 $y]
         dict for {net track} $tracks {
             lassign $track layer ty
             set half [expr {$layer eq "metal5" ? 0.8 : 0.15}]
-            set ends [list $x1 $x2]
-            foreach side [list $west $east] {
-                if {$net in $::channel($side)} { lappend ends [hook $side $net $ty $layer] }
+            set pieces [list [dict get $reach $net]]
+            if {$net eq "VSS" && $split} {
+                set xs [dict get $reach VSS]
+                set pieces [list [lrange $xs 0 $first-1] [lrange $xs $first end]]
             }
-            # metal2 runs 0.3 um past its end vias for their enclosure
-            set over [expr {$layer eq "metal2" ? 0.3 : 0.0}]
-            hline $layer [expr {[tcl::mathfunc::min {*}$ends] - $over}] \
-                         [expr {[tcl::mathfunc::max {*}$ends] + $over}] $ty $half
+            foreach ends $pieces side [list $west $east] {
+                if {$ends eq ""} continue
+                foreach channel [expr {[llength $pieces] > 1 ? [list $side] : [list $west $east]}] {
+                    if {$net in $::channel($channel)} { lappend ends [hook $channel $net $ty $layer] }
+                }
+                # tracks run past their end vias for the enclosure
+                set over [expr {$layer eq "metal2" ? 0.3 : 1.0}]
+                hline $layer [expr {[tcl::mathfunc::min {*}$ends] - $over}] \
+                             [expr {[tcl::mathfunc::max {*}$ends] + $over}] $ty $half
+            }
         }
         unset tracks
     }
