@@ -1199,12 +1199,12 @@ set ports   {INP INN X1P X1N Y YB VALID RANGE RST_N VREFP VREFN VCM VCMI VBN VBN
 
 # trunk channels, in order from west to east
 set channel(o1) {VSS VDD PH2 PH1 VBPC VBP VBNC VBN VCM}
-set channel(w1) {g1a g1b X1P X1N VSS}
-set channel(c1) {X1P X1N g1a g1b ra0p ra0n la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
+set channel(w1) {g1a X1P VSS X1N g1b}
+set channel(c1) {X1P g1a ra0p ra0n g1b X1N la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
                  dyn dy dyb dybn rst rstn gw gwn gl glb grv ggv
                  VALID Y YB RST_N RANGE INP INN VREFP VREFN VCM VCMI PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS}
-set channel(c2) {VSS g2a g2b wp wn ra1p ra1n la1p la1n rc0p rc0n lc0p lc0n}
-set channel(w2) {VSS wn wp g2b g2a}
+set channel(c2) {VSS wp g2a ra1p ra1n g2b wn la1p la1n rc0p rc0n lc0p lc0n}
+set channel(w2) {g2b wn VSS wp g2a}
 set channel(o2) {VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
 
 set gate_y(gate0) 9.0
