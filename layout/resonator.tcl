@@ -277,9 +277,11 @@ set ota_cmfb_east {OUTP VSS OUTN}
 
 # Booster tails close on their own rail. The booster outputs and mirror
 # nodes run on metal3 trunks inside the rings, at these offsets from the
-# centre line that the cascode and booster rows share.
+# centre line that the cascode and booster rows share. The folding nodes'
+# inner trunks take the booster inputs down to the cascode sources' rails,
+# which they cross.
 set ota_local {BTN BTP}
-set ota_inner {BMN -2.4 BGN -1.2 BGP 1.2 BMP 2.4}
+set ota_inner {FOLDN -4.6 BMN -2.4 BGN -1.2 BGP 1.2 BMP 2.4 FOLDP 4.6}
 
 # ---------------------------------------------------------------- device cells
 proc ota_width {net} { expr {$net in {VDD VSS} ? 0.8 : 0.3} }
@@ -476,14 +478,17 @@ proc ota_row {x y segments {order {}} {inset 0} {lift {}} {spaced {}}} {
         rect metal1 $tx1 [expr {$base + $from}] $tx2 [expr {$base + $pad}]
     }
 
-    # each rail spans its own columns only
-    foreach d [concat $drops $rises] {
-        lassign $d dx net
-        set span($net) [expr {[info exists span($net)] ? [list [expr {min([lindex $span($net) 0], $dx)}] [expr {max([lindex $span($net) 1], $dx)}]] : [list $dx $dx]}]
-    }
-    foreach {net ry} [concat [array get below] [array get above]] {
-        lassign $span($net) x1 x2
-        lappend ota_rails [list $net $ry [ota_width $net] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+    # each rail spans its own columns only, under and over the row apart
+    foreach side {below above} terminals [list $drops $rises] {
+        foreach d $terminals {
+            lassign $d dx net
+            set key $side,$net
+            set span($key) [expr {[info exists span($key)] ? [list [expr {min([lindex $span($key) 0], $dx)}] [expr {max([lindex $span($key) 1], $dx)}]] : [list $dx $dx]}]
+        }
+        foreach {net ry} [array get $side] {
+            lassign $span($side,$net) x1 x2
+            lappend ota_rails [list $net $ry [ota_width $net] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+        }
     }
     expr {$top - 0.3}
 }
@@ -585,8 +590,9 @@ proc ota_end {net y {port 1}} {
     label $net c metal3
 }
 
-# Supply rails run out to every trunk of their net, others to the nearest;
-# vias where a rail crosses its own ring.
+# Supply rails run out to every trunk of their net, others to the nearest
+# one outside their span and to any trunk inside it; vias where a rail
+# crosses its own ring.
 proc ota_wire {} {
     global ota_rails ota_trunks ota_rings ota_local
     foreach net $ota_local {
@@ -604,11 +610,13 @@ proc ota_wire {} {
         }
         if {$net ni {VDD VSS} && $trunks ne ""} {
             set centre [expr {($x1 + $x2) / 2}]
-            set nearest [lindex $trunks 0]
+            set inside [lmap trunk $trunks { expr {[lindex $trunk 0] > $x1 && [lindex $trunk 0] < $x2 ? $trunk : [continue]} }]
+            set nearest ""
             foreach trunk $trunks {
-                if {abs([lindex $trunk 0] - $centre) < abs([lindex $nearest 0] - $centre)} { set nearest $trunk }
+                if {$trunk in $inside} continue
+                if {$nearest eq "" || abs([lindex $trunk 0] - $centre) < abs([lindex $nearest 0] - $centre)} { set nearest $trunk }
             }
-            set trunks [list $nearest]
+            set trunks [concat $inside [expr {$nearest eq "" ? {} : [list $nearest]}]]
         }
         foreach trunk $trunks {
             lassign $trunk tx tw
