@@ -277,7 +277,7 @@ set ota_cmfb_east {OUTP VSS OUTN}
 
 # Booster tails close on their own rail. The booster outputs and mirror
 # nodes run on metal3 trunks inside the rings, at these offsets from the
-# centre line that the cascode and booster rows share. The folding nodes'
+# centre line that the boosted cascodes share with their boosters. The folding nodes'
 # inner trunks take the booster inputs down to the cascode sources' rails,
 # which they cross.
 set ota_local {BTN BTP}
@@ -766,7 +766,7 @@ proc ota_patterns {} {
     }
 
     # Each boosted cascode has its booster's mirror pair beside it. The
-    # pairs meet on the centre line, under the booster row, where each
+    # pairs meet on the centre line, under the booster PMOS, where each
     # booster's input and reference pair sits over its mirror.
     lassign $ota_ncascode nw nl nnf
     lassign $ota_bmirror  ow ol onf
@@ -878,8 +878,9 @@ proc draw_ota_core {} {
     # ------------------------------------------------ input pair and boosters
     # Each part hugs its own well ring and keeps its rails outside; the
     # booster well ties west only, clear of the input well's tie. The inner
-    # trunks join the boosters to the mirrors under them. The input pads
-    # continue the gate rails, whose trunks are the outermost.
+    # trunks join the boosters to the mirrors under them. The input gate
+    # rails keep 1.5 um apart to hold down their coupling, and the input
+    # pads continue them, since their trunks are the outermost.
     set low [expr {$high + $ota_block_gap}]
     set pad(OUTP) [expr {($high + $low) / 2}]
     set pad(VBNC) $pad(OUTP)
