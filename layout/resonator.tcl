@@ -241,10 +241,13 @@ foreach {cell ports rows} $leaf {
 set ota_tail      {20   2    184}   ;# M1 to M4 together
 set ota_source    {20   2     48}   ;# M7, M8
 set ota_cascode   {20   2     48}   ;# M9, M10
-set ota_input     {10   0.6   24}   ;# M5, M6
-set ota_ncascode  {7    0.7   24}   ;# M11, M12
-set ota_cmsink    {10   1     15}   ;# M14, M15
-set ota_sink      {15   1     20}   ;# M13, M16
+set ota_input     {10   0.35  64}   ;# M5, M6
+set ota_ncascode  {5    0.5   24}   ;# M11, M12
+set ota_cmsink    {5    0.5   15}   ;# M14, M15
+set ota_sink      {7.5  0.5   20}   ;# M13, M16
+set ota_btail     {10   2      6}   ;# M17, M22
+set ota_bpair     {3    0.5    2}   ;# M18, M19, M23, M24
+set ota_bmirror   {4    1      1}   ;# M20, M21, M25, M26
 
 # width, length
 set ota_nswitch   {0.5  0.15}
@@ -254,14 +257,15 @@ set ota_pinverter {1    0.15}
 
 set ota_source_rows  2
 set ota_tail_rows    3
-set ota_cascode_rows 1
-set ota_sink_rows    2
+set ota_cascode_rows 2
+set ota_sink_rows    1
 
 # ---------------------------------------------------------------- geometry, um
 set ota_row_gap     1.4
 set ota_segment_gap 1.0
 set ota_ring_gap    0.8
 set ota_block_gap   2.2
+set ota_well_gap    4.0
 set ota_cap_pitch   8.1
 
 # trunk columns, from the rings outward; the common nets lead
@@ -270,6 +274,14 @@ set ota_core_west {VSS VDD CMC VBN VBNC VBPC VBP}
 set ota_core_east {OUTP VSS OUTN VDD PSP FOLDP TAIL FOLDN PSN INN INP}
 set ota_cmfb_west {VSS VDD CMC VBN PH2B PH1B RRN RRP LRN LRP PH2 PH1 VCM}
 set ota_cmfb_east {OUTP VSS OUTN}
+
+# Booster tails close on their own rail. The booster outputs and mirror
+# nodes run on metal3 trunks inside the rings, at these offsets from the
+# centre line that the boosted cascodes share with their boosters. The folding nodes'
+# inner trunks take the booster inputs down to the cascode sources' rails,
+# which they cross.
+set ota_local {BTN BTP}
+set ota_inner {FOLDN -4.6 BMN -2.4 BGN -1.2 BGP 1.2 BMP 2.4 FOLDP 4.6}
 
 # ---------------------------------------------------------------- device cells
 proc ota_width {net} { expr {$net in {VDD VSS} ? 0.8 : 0.3} }
@@ -346,11 +358,38 @@ proc ota_alternate {model w l nf source a b gate} {
     list $model $w $l [expr {2 * $nf}] $columns [lrepeat [expr {2 * $nf}] $gate]
 }
 
+# Two devices of even finger count, drains alternating as above with a at
+# both ends, so the two share one centroid; each finger takes the gate of
+# its drain.
+proc ota_interleave {model w l nf source a gate_a b gate_b} {
+    lassign [ota_alternate $model $w $l $nf $source $a $b -] - - - fingers columns
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        set drain [lindex $columns [expr {$i % 2 ? $i + 1 : $i}]]
+        lappend gates [expr {$drain eq $a ? $gate_a : $gate_b}]
+    }
+    list $model $w $l $fingers $columns $gates
+}
+
+# Start of a row that ends at the east ring, or of one centred on a line
+# half a width from it. Rows keep to the east, where the signal trunks are.
+proc ota_east {segments {width 0}} {
+    global ota_ring_east ota_ring_gap
+    set length [ota_length $segments]
+    set width [expr {max($width, $length)}]
+    expr {round(($ota_ring_east - $ota_ring_gap - ($width + $length) / 2) * 20) / 20.0}
+}
+
+# a segment {gap L} leaves L between its neighbours
 proc ota_length {segments} {
     global ota_segment_gap
     set length [expr {-$ota_segment_gap}]
     foreach segment $segments {
         lassign $segment model w l nf
+        if {$model eq "gap"} {
+            set length [expr {$length + $w - $ota_segment_gap}]
+            continue
+        }
         set length [expr {$length + $nf * ($l + 0.29) + $ota_segment_gap}]
     }
     return $length
@@ -358,10 +397,11 @@ proc ota_length {segments} {
 
 # ---------------------------------------------------------------- rows
 # Devices on one diffusion baseline from (x, y), rails included; returns
-# the row's top. Rails listed in order come first, nearest the devices.
+# the row's top. Rails listed in order (under the row) and lift (over it)
+# come first, nearest the devices; a spaced rail keeps 1.5 um to the next.
 # An inset leaves room for a ring between the devices and their rails;
 # ota_span then holds the diffusion bottom and the gate pads' top.
-proc ota_row {x y segments {order {}} {inset 0}} {
+proc ota_row {x y segments {order {}} {inset 0} {lift {}} {spaced {}}} {
     global ota_geometry ota_rails ota_segment_gap ota_cell ota_span
     set drops {}
     set rises {}
@@ -370,6 +410,10 @@ proc ota_row {x y segments {order {}} {inset 0}} {
     set column $x
     foreach segment $segments {
         lassign $segment model w l nf columns gates strap
+        if {$model eq "gap"} {
+            set column [expr {$column + $w - $ota_segment_gap}]
+            continue
+        }
         if {[llength $columns] != $nf + 1 || [llength $gates] != $nf} { error "ota: $model pattern does not fit $nf fingers" }
         set name [ota_mos $model $w $l $nf [expr {$strap eq "" ? 0 : $strap}]]
         lassign $ota_geometry($name) pitch bottom pad
@@ -408,10 +452,15 @@ proc ota_row {x y segments {order {}} {inset 0}} {
     foreach t $ties { set high [expr {max($high, $base + [lindex $t 3])}] }
     set ota_span [list $base $high]
     set top [expr {$high + 0.4 + $inset}]
-    foreach net [unique [lmap r $rises {lindex $r 1}]] {
+    set nets [unique [lmap r $rises {lindex $r 1}]]
+    set nets [concat [lmap net $lift { expr {$net in $nets ? $net : [continue]} }] $nets]
+    set last {}
+    foreach net [unique $nets] {
         set above($net) [expr {$top + 0.15}]
-        set top [expr {$top + 0.6}]
+        set last [expr {$net in $spaced ? 0.9 : 0.0}]
+        set top [expr {$top + 0.6 + $last}]
     }
+    if {$last ne ""} { set top [expr {$top - $last}] }
 
     # drops, rises and dummy ties
     foreach d $drops {
@@ -429,14 +478,17 @@ proc ota_row {x y segments {order {}} {inset 0}} {
         rect metal1 $tx1 [expr {$base + $from}] $tx2 [expr {$base + $pad}]
     }
 
-    # each rail spans its own columns only
-    foreach d [concat $drops $rises] {
-        lassign $d dx net
-        set span($net) [expr {[info exists span($net)] ? [list [expr {min([lindex $span($net) 0], $dx)}] [expr {max([lindex $span($net) 1], $dx)}]] : [list $dx $dx]}]
-    }
-    foreach {net ry} [concat [array get below] [array get above]] {
-        lassign $span($net) x1 x2
-        lappend ota_rails [list $net $ry [ota_width $net] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+    # each rail spans its own columns only, under and over the row apart
+    foreach side {below above} terminals [list $drops $rises] {
+        foreach d $terminals {
+            lassign $d dx net
+            set key $side,$net
+            set span($key) [expr {[info exists span($key)] ? [list [expr {min([lindex $span($key) 0], $dx)}] [expr {max([lindex $span($key) 1], $dx)}]] : [list $dx $dx]}]
+        }
+        foreach {net ry} [array get $side] {
+            lassign $span($side,$net) x1 x2
+            lappend ota_rails [list $net $ry [ota_width $net] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}]]
+        }
     }
     expr {$top - 0.3}
 }
@@ -445,8 +497,9 @@ proc ota_row {x y segments {order {}} {inset 0}} {
 # Tap ring on the centre line of a rectangle, with straps across it at the
 # given heights, so that no diffusion is 15 um from a tap; an n ring brings
 # its n-well. A bare ring stops at the local interconnect, so metal1 drops
-# and rises can cross it; it meets metal1 only where it is tied.
-proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0}} {
+# and rises can cross it; it meets metal1 only where it is tied, to the
+# trunks on the sides given.
+proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0} {sides {w e}}} {
     global ota_rings
     set tap     [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -478,7 +531,7 @@ proc ota_ring {net kind x1 y1 x2 y2 {straps {}} {bare 0}} {
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
-    lappend ota_rings [list $net $x1 $y1 $x2 $y2 $bare]
+    lappend ota_rings [list $net $x1 $y1 $x2 $y2 $bare $sides]
 }
 
 # ---------------------------------------------------------------- wiring
@@ -537,23 +590,33 @@ proc ota_end {net y {port 1}} {
     label $net c metal3
 }
 
-# Supply rails run out to every trunk of their net, others to the nearest;
-# vias where a rail crosses its own ring.
+# Supply rails run out to every trunk of their net, others to the nearest
+# one outside their span and to any trunk inside it; vias where a rail
+# crosses its own ring.
 proc ota_wire {} {
-    global ota_rails ota_trunks ota_rings
+    global ota_rails ota_trunks ota_rings ota_local
+    foreach net $ota_local {
+        if {[llength [lsearch -all -index 0 $ota_rails $net]] > 1} { error "ota: $net needs a trunk" }
+    }
     foreach rail $ota_rails {
         lassign $rail net y width x1 x2
-        if {![dict exists $ota_trunks $net]} { error "ota: no trunk for $net" }
         set west $x1
         set east $x2
-        set trunks [dict get $ota_trunks $net]
-        if {$net ni {VDD VSS}} {
+        set trunks {}
+        if {[dict exists $ota_trunks $net]} {
+            set trunks [dict get $ota_trunks $net]
+        } elseif {$net ni $ota_local} {
+            error "ota: no trunk for $net"
+        }
+        if {$net ni {VDD VSS} && $trunks ne ""} {
             set centre [expr {($x1 + $x2) / 2}]
-            set nearest [lindex $trunks 0]
+            set inside [lmap trunk $trunks { expr {[lindex $trunk 0] > $x1 && [lindex $trunk 0] < $x2 ? $trunk : [continue]} }]
+            set nearest ""
             foreach trunk $trunks {
-                if {abs([lindex $trunk 0] - $centre) < abs([lindex $nearest 0] - $centre)} { set nearest $trunk }
+                if {$trunk in $inside} continue
+                if {$nearest eq "" || abs([lindex $trunk 0] - $centre) < abs([lindex $nearest 0] - $centre)} { set nearest $trunk }
             }
-            set trunks [list $nearest]
+            set trunks [concat $inside [expr {$nearest eq "" ? {} : [list $nearest]}]]
         }
         foreach trunk $trunks {
             lassign $trunk tx tw
@@ -577,10 +640,11 @@ proc ota_wire {} {
 
     # each ring tied at its bottom side to the trunks of its net
     foreach ring $ota_rings {
-        lassign $ring net x1 y1 x2 y2 bare
+        lassign $ring net x1 y1 x2 y2 bare sides
         if {![dict exists $ota_trunks $net]} continue
         foreach trunk [dict get $ota_trunks $net] {
             lassign $trunk tx tw
+            if {($tx < $x1 && "w" ni $sides) || ($tx > $x2 && "e" ni $sides)} continue
             set sx [expr {$tx < $x1 ? $x1 : $x2}]
             if {$tx > $x1 && $tx < $x2} { set sx $tx }
             rect metal2 [expr {min($sx - 0.25, $tx - $tw / 2)}] [expr {$y1 - 0.2}] [expr {max($sx + 0.25, $tx + $tw / 2)}] [expr {$y1 + 0.2}]
@@ -659,9 +723,11 @@ proc ota_finish {ports height} {
 # ---------------------------------------------------------------- row contents
 proc ota_patterns {} {
     global ota_tail ota_source ota_cascode ota_input ota_ncascode ota_cmsink ota_sink
+    global ota_btail ota_bpair ota_bmirror
     global ota_nswitch ota_pswitch ota_ninverter ota_pinverter
     global ota_source_rows ota_tail_rows ota_cascode_rows ota_sink_rows ota_segment_gap
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_nswitches ota_pswitches
+    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks ota_boosters ota_strip
+    global ota_nswitches ota_pswitches ota_well_gap
 
     lassign $ota_tail   tw tl tnf
     lassign $ota_source sw sl snf
@@ -699,19 +765,40 @@ proc ota_patterns {} {
         lappend ota_cascodes [list $a $b $a]
     }
 
+    # Each boosted cascode has its booster's mirror pair beside it. The
+    # pairs meet on the centre line, under the booster PMOS, where each
+    # booster's input and reference pair sits over its mirror.
     lassign $ota_ncascode nw nl nnf
-    lassign $ota_cmsink   mw ml mnf
-    set a [ota_plain nfet_01v8 $nw $nl [expr {$nnf / 2}] FOLDN OUTN VBNC]
-    set b [ota_plain nfet_01v8 $nw $nl $nnf FOLDP OUTP VBNC]
-    set ota_ncascodes [list [list [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC] $a $b $a]]
+    lassign $ota_bmirror  ow ol onf
+    set ota_ncascodes [list [list \
+        [ota_plain nfet_01v8_lvt $nw $nl $nnf FOLDN OUTN BGN] \
+        [ota_alternate nfet_01v8 $ow $ol $onf VSS BMN BGN BMN] \
+        [ota_alternate nfet_01v8 $ow $ol $onf VSS BGP BMP BMP] \
+        [ota_plain nfet_01v8_lvt $nw $nl $nnf FOLDP OUTP BGP]]]
 
-    lassign $ota_sink kw kl knf
+    lassign $ota_btail bw bl bnf
+    lassign $ota_bpair pw pl pnf
+    set ota_boosters [list [list \
+        [ota_plain pfet_01v8_lvt $bw $bl $bnf VDD BTN VBP] \
+        [ota_interleave pfet_01v8 $pw $pl $pnf BTN BGN FOLDN BMN VBNC] \
+        [ota_interleave pfet_01v8 $pw $pl $pnf BTP BGP FOLDP BMP VBNC] \
+        [ota_plain pfet_01v8_lvt $bw $bl $bnf VDD BTP VBP]]]
+
+    # The booster PMOS share the input pair's row, west of it in a well of
+    # their own.
+    set ota_strip [concat [lindex $ota_boosters 0] [list [list gap $ota_well_gap]] [lindex $ota_inputs 0]]
+
+    # the CMFB sinks close the last sink row
+    lassign $ota_sink   kw kl knf
+    lassign $ota_cmsink mw ml mnf
     set ota_sinks {}
     for {set r 0} {$r < $ota_sink_rows} {incr r} {
         set units [ota_abba [ota_share [expr {$knf / 2}] $ota_sink_rows $r] [expr {$r % 2}]]
         lassign [ota_units $units VSS {A {FOLDN VBN} B {FOLDP VBN}}] columns gates
         lappend ota_sinks [list [list nfet_01v8 $kw $kl [llength $gates] $columns $gates]]
     }
+    set last [lindex $ota_sinks end]
+    lset ota_sinks end [lappend last [ota_alternate nfet_01v8 $mw $ml $mnf VSS FOLDN FOLDP CMC]]
 
     # switches: drain, gate, source
     set ota_nswitches {}
@@ -737,10 +824,10 @@ proc ota_patterns {} {
 # ---------------------------------------------------------------- frame
 # Both parts share the x frame, so their common trunks meet end to end.
 proc ota_frame {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_mirror ota_strip ota_cascodes ota_ncascodes ota_sinks
     global ota_core_west ota_cmfb_west ota_ring_gap ota_ring_west ota_ring_east ota_row_west
     set length 0.0
-    foreach rows [list $ota_mirror $ota_inputs $ota_cascodes $ota_ncascodes $ota_sinks] {
+    foreach rows [list $ota_mirror [list $ota_strip] $ota_cascodes $ota_ncascodes $ota_sinks] {
         foreach segments $rows { set length [expr {max($length, [ota_length $segments])}] }
     }
     set channel 0.0
@@ -755,14 +842,23 @@ proc ota_frame {} {
 }
 
 # ---------------------------------------------------------------- core
-# NMOS rows at the bottom, then the PMOS cascodes, the input pair in its
-# own well and the current sources under the VDD rail.
+# NMOS rows at the bottom, then the input pair with the booster PMOS, the
+# PMOS cascodes and the current sources under the VDD rail.
 proc draw_ota_core {} {
-    global ota_mirror ota_inputs ota_cascodes ota_ncascodes ota_sinks
+    global ota_mirror ota_strip ota_cascodes ota_ncascodes ota_sinks ota_boosters
     global ota_core_west ota_core_east ota_shared ota_row_gap ota_ring_gap ota_block_gap
-    global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span
+    global ota_ring_west ota_ring_east ota_row_west ota_outer ota_span ota_trunks ota_inner
+    global ota_segment_gap ota_rails
     ota_begin ota_core $ota_core_west $ota_core_east
     lassign $ota_outer outer_west outer_east
+
+    # The input row ends at the east ring; the boosted cascodes and their
+    # mirrors sit on the boosters' centre line under it.
+    set booster [lindex $ota_boosters 0]
+    set strip_x [ota_east $ota_strip]
+    set booster_x2 [expr {$strip_x + [ota_length $booster]}]
+    set input_x [expr {$strip_x + [ota_length [lrange $ota_strip 0 [llength $booster]]] + $ota_segment_gap}]
+    set centre [expr {($strip_x + $booster_x2) / 2}]
 
     # ------------------------------------------------ NMOS rows
     set gaps {}
@@ -770,15 +866,34 @@ proc draw_ota_core {} {
     set y [expr {$ring_low + $ota_ring_gap}]
     set r 0
     foreach segments [concat $ota_sinks $ota_ncascodes] {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
+        set x [expr {$r < [llength $ota_sinks] ? [ota_east $segments] : round(($centre - [ota_length $segments] / 2) * 20) / 20.0}]
+        set top [ota_row $x $y $segments [expr {[incr r] % 2 ? {OUTN FOLDN VSS FOLDP OUTP} : {OUTP FOLDP VSS FOLDN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
     set high [expr {$top + $ota_ring_gap}]
     ota_ring VSS p $ota_ring_west $ring_low $ota_ring_east $high [lrange $gaps 0 end-1]
-    set pad(VBN)  [lindex $gaps 0]
-    set pad(OUTP) [lindex $gaps 0]
-    set pad(VBNC) [lindex $gaps end-1]
+    set pad(VBN) [lindex $gaps 0]
+
+    # ------------------------------------------------ input pair and boosters
+    # Each part hugs its own well ring and keeps its rails outside; the
+    # booster well ties west only, clear of the input well's tie. The inner
+    # trunks join the boosters to the mirrors under them. The input gate
+    # rails keep 1.5 um apart to hold down their coupling, and the input
+    # pads continue them, since their trunks are the outermost.
+    set low [expr {$high + $ota_block_gap}]
+    set pad(OUTP) [expr {($high + $low) / 2}]
+    set pad(VBNC) $pad(OUTP)
+    set top [ota_row $strip_x $low $ota_strip {FOLDN TAIL FOLDP VDD BTN BTP BGN BGP BMN BMP} 0.8 \
+        {INN INP VBP VBNC FOLDN FOLDP} {INN INP}]
+    lassign $ota_span base crest
+    foreach net {INN INP} { set pad($net) [lindex [lsearch -index 0 -inline $ota_rails $net] 1] }
+    ota_ring VDD  n [expr {$strip_x - $ota_ring_gap}] [expr {$base - 0.6}] [expr {$booster_x2 + $ota_ring_gap}] [expr {$crest + 0.6}] {} 1 w
+    ota_ring TAIL n [expr {$input_x - $ota_ring_gap}] [expr {$base - 0.6}] $ota_ring_east [expr {$crest + 0.6}] {} 1
+    foreach {net offset} $ota_inner {
+        dict lappend ota_trunks $net [list [expr {$centre + $offset}] 0.5]
+    }
+    set high [expr {$top + $ota_ring_gap}]
 
     # ------------------------------------------------ PMOS cascodes
     set low [expr {$high + $ota_block_gap}]
@@ -787,7 +902,7 @@ proc draw_ota_core {} {
     set gaps {}
     set r 0
     foreach segments $ota_cascodes {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
+        set top [ota_row [ota_east $segments] $y $segments [expr {[incr r] % 2 ? {PSN OUTN PSP OUTP} : {PSP OUTP PSN OUTN}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
@@ -795,24 +910,14 @@ proc draw_ota_core {} {
     ota_ring VDD n $ota_ring_west $low $ota_ring_east $high [lrange $gaps 0 end-1]
     set pad(VBPC) [lindex $gaps 0]
 
-    # ------------------------------------------------ input pair in its own well
-    # The ring hugs the devices and the rails stay out of the well, which
-    # loads TAIL with its junction to the substrate.
-    set low [expr {$high + $ota_block_gap}]
-    set pad(INN) [expr {($high + $low) / 2}]
-    set top [ota_row $ota_row_west $low [lindex $ota_inputs 0] {FOLDN TAIL FOLDP} 0.8]
-    lassign $ota_span base crest
-    ota_ring TAIL n $ota_ring_west [expr {$base - 0.6}] [expr {$ota_row_west + [ota_length [lindex $ota_inputs 0]] + $ota_ring_gap}] [expr {$crest + 0.6}] {} 1
-    set high [expr {$top + $ota_ring_gap}]
-
     # ------------------------------------------------ tail and current sources
     set low [expr {$high + $ota_block_gap}]
-    set pad(INP) [expr {($high + $low) / 2}]
+    set close [expr {($high + $low) / 2}]
     set y [expr {$low + $ota_ring_gap}]
     set gaps {}
     set r 0
     foreach segments $ota_mirror {
-        set top [ota_row $ota_row_west $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
+        set top [ota_row [ota_east $segments] $y $segments [expr {[incr r] % 2 ? {PSN VDD PSP TAIL} : {PSP VDD PSN TAIL}}]]
         set y [expr {$top + $ota_row_gap}]
         lappend gaps [expr {$top + $ota_row_gap / 2}]
     }
@@ -824,7 +929,7 @@ proc draw_ota_core {} {
 
     # ------------------------------------------------ substrate ring, rail, ports
     # closed under the current sources, whose n-well ring takes the top
-    ota_ring VSS p $outer_west 1.2 $outer_east $pad(INP)
+    ota_ring VSS p $outer_west 1.2 $outer_east $close
     ota_rail VDD [expr {$height - 2.4}] $height
     foreach net {VBN VBNC VBP VBPC} { ota_pad $net $pad($net) w }
     foreach net {INP INN OUTP OUTN} { ota_pad $net $pad($net) e }
@@ -1026,59 +1131,58 @@ set int2_rows {
 
 # ================================================================ switch bands
 # Switches per band, west to east, as cell and nets in port order. Every
-# band's nets run on metal4 slots to their trunks beside the arrays.
+# band's nets run on metal4 slots to their trunks beside the arrays. Each
+# capacitor's switches sit in the bands of its rows where the slots and the
+# band width allow, which keeps its trunks short; bands 0 and 9 stay empty.
 set bands {
-    0 {
-        {4 swt lc1fp VCM PH2D PH2DB VDD VSS}  {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
-        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
-        {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
-    }
     1 {
+        {4 swt lc1fp VCM PH2D PH2DB VDD VSS}
         {1 swt la0p INP PH2D PH2DB VDD VSS}   {1 swp la0p VREFP dyn VDD}
         {1 swn la0p VREFN dyb VSS}
         {1 swt la0n INN PH2D PH2DB VDD VSS}   {1 swp la0n VREFP dybn VDD}
         {1 swn la0n VREFN dy VSS}
     }
     2 {
+        {2 swn rc1fp VCMI PH1 VSS}            {2 swn rc1fn VCMI PH1 VSS}
         {2 swt lc1fp VCM PH2D PH2DB VDD VSS}  {2 swt lc1fn VCM PH2D PH2DB VDD VSS}
         {2 swt lc1sp VCM gl glb VDD VSS}      {2 swt lc1sn VCM gl glb VDD VSS}
-        {1 swn rc1fp VCMI PH1 VSS}            {1 swn rc1fn VCMI PH1 VSS}
     }
     3 {
         {4 swn rc1fp g1b PH2 VSS}             {4 swn rc1fn g1a PH2 VSS}
         {1 swn g1a VCMI rst VSS}              {1 swn g1b VCMI rst VSS}
         {2 swn rc0p g2a PH1 VSS}              {2 swn rc0n g2b PH1 VSS}
-        {1 swn g2a VCMI rst VSS}              {1 swn g2b VCMI rst VSS}
+        {2 swn rc0p VCMI PH2 VSS}             {2 swn rc0n VCMI PH2 VSS}
     }
     4 {
         {2 swt lc0p X1P PH2D PH2DB VDD VSS}   {1 swt X1P VCM rst rstn VDD VSS}
         {2 swt lc1fp wp PH1D PH1DB VDD VSS}   {2 swt lc1sp wp gw gwn VDD VSS}
+        {2 swt lc0p VCM PH1D PH1DB VDD VSS}
         {1 swt wp VCM rst rstn VDD VSS}
     }
     5 {
         {2 swt lc0n X1N PH2D PH2DB VDD VSS}   {1 swt X1N VCM rst rstn VDD VSS}
         {2 swt lc1fn wn PH1D PH1DB VDD VSS}   {2 swt lc1sn wn gw gwn VDD VSS}
+        {2 swt lc0n VCM PH1D PH1DB VDD VSS}
         {1 swt wn VCM rst rstn VDD VSS}
     }
     6 {
         {4 swn rc1sp g1b ggv VSS}             {4 swn rc1sn g1a ggv VSS}
         {1 swn ra0p g1a PH1 VSS}              {1 swn ra0n g1b PH1 VSS}
         {1 swn ra1p g2a PH1 VSS}              {1 swn ra1n g2b PH1 VSS}
+        {1 swn ra0p VCMI PH2 VSS}             {1 swn ra0n VCMI PH2 VSS}
+        {1 swn g2a VCMI rst VSS}              {1 swn g2b VCMI rst VSS}
+        {1 swn ra1p VCMI PH2 VSS}             {1 swn ra1n VCMI PH2 VSS}
     }
     7 {
-        {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
         {2 swn rc1sp VCMI grv VSS}            {2 swn rc1sn VCMI grv VSS}
+        {4 swt lc1sp VCM gl glb VDD VSS}      {4 swt lc1sn VCM gl glb VDD VSS}
     }
     8 {
+        {4 swt lc1fn VCM PH2D PH2DB VDD VSS}
         {1 swt la1p INP PH2D PH2DB VDD VSS}   {1 swp la1p VREFP dyn VDD}
         {1 swn la1p VREFN dyb VSS}
         {1 swt la1n INN PH2D PH2DB VDD VSS}   {1 swp la1n VREFP dybn VDD}
         {1 swn la1n VREFN dy VSS}
-    }
-    9 {
-        {2 swt lc0p VCM PH1D PH1DB VDD VSS}   {2 swt lc0n VCM PH1D PH1DB VDD VSS}
-        {2 swn rc0p VCMI PH2 VSS}             {2 swn rc0n VCMI PH2 VSS}
-        {1 swn ra0p VCMI PH2 VSS}             {1 swn ra0n VCMI PH2 VSS}
     }
     gate0 {
         {1 nand3 PH1D VALID Y dyn VDD VSS}    {1 inv dyn dy VDD VSS}
@@ -1104,12 +1208,12 @@ set ports   {INP INN X1P X1N Y YB VALID RANGE RST_N VREFP VREFN VCM VCMI VBN VBN
 
 # trunk channels, in order from west to east
 set channel(o1) {VSS VDD PH2 PH1 VBPC VBP VBNC VBN VCM}
-set channel(w1) {g1a g1b X1P X1N}
-set channel(c1) {X1P X1N g1a g1b ra0p ra0n la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
+set channel(w1) {g1a X1P VSS X1N g1b}
+set channel(c1) {X1P g1a ra0p ra0n g1b X1N la0p la0n rc1fp rc1fn rc1sp rc1sn lc1fp lc1fn lc1sp lc1sn
                  dyn dy dyb dybn rst rstn gw gwn gl glb grv ggv
                  VALID Y YB RST_N RANGE INP INN VREFP VREFN VCM VCMI PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS}
-set channel(c2) {VSS g2a g2b wp wn ra1p ra1n la1p la1n rc0p rc0n lc0p lc0n}
-set channel(w2) {wn wp g2b g2a}
+set channel(c2) {VSS wp g2a ra1p ra1n g2b wn la1p la1n rc0p rc0n lc0p lc0n}
+set channel(w2) {g2b wn VSS wp g2a}
 set channel(o2) {VCM VBN VBNC VBP VBPC PH1 PH2 VDD VSS}
 
 set gate_y(gate0) 9.0
@@ -1140,7 +1244,7 @@ proc slot_width {cell} {
     expr {max($x2 - $x1, [llength $leaf_ports($cell)] * $stub_pitch + 0.1) + 0.8}
 }
 set switch_w 0.0
-foreach b {0 1 2 3 4 5 6 7 8 9} {
+foreach b {1 2 3 4 5 6 7 8} {
     set w 0.0
     foreach item [dict get $bands $b] { set w [expr {$w + [lindex $item 0] * [slot_width [lindex $item 1]]}] }
     set switch_w [expr {max($switch_w, $w)}]
@@ -1184,8 +1288,9 @@ proc hline {layer x1 x2 y half} {
 # ---------------------------------------------------------------- arrays
 # Top plates rise on metal4 stubs to metal5 tracks at +-4.4, clear of the
 # units, so the two top-plate nets of a row stay 7 um apart. Bottom plates
-# drop by via2 to metal2 tracks at -+0.8 under the plates, dummies to the
-# VSS track at 0.
+# reach metal2 tracks at -+3.3 through metal3 tabs, beside the units, so no
+# track runs under the other net's plates; dummies drop to the VSS track at
+# 0.
 load resonator
 set unit [device cap_mim_m3_1 5 5 1]
 load resonator
@@ -1196,43 +1301,60 @@ proc draw_array {rows x0 west east} {
         if {$line eq ""} continue
         set y $band_y($b)
         set letters [unique [lsearch -all -inline -not [split $line {}] D]]
-        foreach letter $letters top [lrange {4.4 -4.4} 0 [llength $letters]-1] bottom {-0.8 0.8} {
+        foreach letter $letters top [lrange {4.4 -4.4} 0 [llength $letters]-1] bottom {-3.3 3.3} {
             if {$letter eq ""} continue
             lassign [dict get $plates $letter] tnet bnet
             dict set tracks $tnet [list metal5 [expr {$y + $top}]]
             dict set tracks $bnet [list metal2 [expr {$y + $bottom}]]
             dict set offsets $letter [list $top $bottom]
         }
+        set reach {}
         foreach letter [split $line {}] c [lsearch -all [split $line {}] *] {
             set cx [expr {$x0 + 3.43 + $c * $unit_pitch}]
             place $unit $cx $y
             if {$letter eq "D"} {
                 rect metal4 [expr {$cx + 1.0}] [expr {$y - 0.4}] [expr {$cx + 3.2}] [expr {$y + 0.4}]
                 via via2 [expr {$cx + 2.35}] $y
+                dict lappend reach VSS [expr {$cx + 2.35}]
             } else {
                 lassign [dict get $offsets $letter] top bottom
+                lassign [dict get $plates $letter] tnet bnet
                 set side [expr {$top > 0 ? 1 : -1}]
                 rect metal4 [expr {$cx - 1.33}] [expr {$y + $side * 1.5}] [expr {$cx - 0.13}] [expr {$y + $top + $side * 0.6}]
                 via via4 [expr {$cx - 0.73}] [expr {$y + $top}]
+                rect metal3 [expr {$cx + 2.1}] [expr {$y - $side * 2.5}] [expr {$cx + 2.6}] [expr {$y + $bottom - $side * 0.25}]
                 via via2 [expr {$cx + 2.35}] [expr {$y + $bottom}]
+                dict lappend reach $tnet [expr {$cx - 0.73}]
+                dict lappend reach $bnet [expr {$cx + 2.35}]
             }
         }
 
-        # tracks run to the trunks on either side
-        set x1 $x0
-        set x2 [expr {$x0 + [string length $line] * $unit_pitch}]
+        # Tracks run from their own units to the trunks on either side. The
+        # dummies at the row's ends take the VSS trunk on their own side,
+        # so the VSS track stays out from under the units.
+        set columns [split $line {}]
+        set first [lsearch -not $columns D]
+        set last  [expr {[llength $columns] - 1 - [lsearch -not [lreverse $columns] D]}]
+        set split [expr {$first >= 0 && [lsearch [lrange $columns $first $last] D] < 0}]
         dict set tracks VSS [list metal2 $y]
         dict for {net track} $tracks {
             lassign $track layer ty
             set half [expr {$layer eq "metal5" ? 0.8 : 0.15}]
-            set ends [list $x1 $x2]
-            foreach side [list $west $east] {
-                if {$net in $::channel($side)} { lappend ends [hook $side $net $ty $layer] }
+            set pieces [list [dict get $reach $net]]
+            if {$net eq "VSS" && $split} {
+                set xs [dict get $reach VSS]
+                set pieces [list [lrange $xs 0 $first-1] [lrange $xs $first end]]
             }
-            # metal2 runs 0.3 um past its end vias for their enclosure
-            set over [expr {$layer eq "metal2" ? 0.3 : 0.0}]
-            hline $layer [expr {[tcl::mathfunc::min {*}$ends] - $over}] \
-                         [expr {[tcl::mathfunc::max {*}$ends] + $over}] $ty $half
+            foreach ends $pieces side [list $west $east] {
+                if {$ends eq ""} continue
+                foreach channel [expr {[llength $pieces] > 1 ? [list $side] : [list $west $east]}] {
+                    if {$net in $::channel($channel)} { lappend ends [hook $channel $net $ty $layer] }
+                }
+                # tracks run past their end vias for the enclosure
+                set over [expr {$layer eq "metal2" ? 0.3 : 1.0}]
+                hline $layer [expr {[tcl::mathfunc::min {*}$ends] - $over}] \
+                             [expr {[tcl::mathfunc::max {*}$ends] + $over}] $ty $half
+            }
         }
         unset tracks
     }
@@ -1297,7 +1419,7 @@ proc draw_band {items x0 y} {
         hline metal4 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $by 0.2
     }
 }
-foreach b {0 1 2 3 4 5 6 7 8 9} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
+foreach b {1 2 3 4 5 6 7 8} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
 foreach g {gate0 gate1} { draw_band [dict get $bands $g] 1.0 $gate_y($g) }
 
 # ---------------------------------------------------------------- OTAs
