@@ -365,3 +365,30 @@ that showed them.
    1 %. The fix is a faster OTA and the C0 and C1 switches placed in the
    rows of their own capacitors, and it is open.
 
+7.12 Virtual-ground wiring of the wide input pair
+   The first redraw of the boosted OTA raised the wiring on the virtual
+   grounds to 210 to 224 fF, because 64 gate fingers per side need longer
+   gate rails (INP and INN inside the OTA went from 61 to 81 fF). The rows
+   now sit against the east ring, the input gate rails are 1.5 um apart,
+   and the input row lies next to the NMOS rows so its pads meet the
+   integrating-capacitor rows. g1a and g1b are back at 189 and 207 fF.
+
+7.13 Folding-node rails across a shared row
+   With the booster PMOS in the input pair's row, the folding-node rails
+   spanned the whole row and each folding node carried 194 fF, because the
+   row procedure gave a net's rails under and over a row one common span.
+   Separate spans and short inner trunks bring it to 181 fF.
+
+7.14 Bottom-plate tracks under the other side
+   Each row's bottom-plate tracks ran under the other net's plates, which
+   coupled X1P to X1N by 25 to 31 fF and lc1fp to lc1sp by about 20 fF.
+   The tracks now run 3.3 um off the row centre, reached through metal3
+   tabs, and the end dummies tie to a VSS trunk on their own side. The C1
+   bottom plates fell from 211 to 224 fF to 187 to 200 fF, and the C0
+   bottom plates from 162 to 168 fF to 122 to 125 fF.
+
+7.15 Planted layout fault after a band move
+   Moving the C0 and C1 switches into the bands of their capacitor rows
+   changed the band table, and the patch of the planted layout fault no
+   longer applied. It was made again against the new table, and LVS still
+   catches it.
