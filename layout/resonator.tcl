@@ -1350,6 +1350,19 @@ foreach net $ports {
     incr index
 }
 
+# Inner nets are labelled on one trunk each, so that the project's own
+# extraction keeps the schematic names that the benches probe (xdut.wp).
+set named $ports
+foreach key [lsort [array names hooks]] {
+    lassign [split $key ,] name net
+    if {$net in $named} continue
+    set tx $trunk_x($key)
+    set ty [lindex $hooks($key) 0]
+    box values [grid [expr {$tx - 0.25}]] [grid [expr {$ty - 0.25}]] [grid [expr {$tx + 0.25}]] [grid [expr {$ty + 0.25}]]
+    label $net c metal3
+    lappend named $net
+}
+
 # ================================================================ output
 foreach cell {ota resonator} {
     load $cell
