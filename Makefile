@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch clean
+.PHONY: all netlists layout pex plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch clean
 
 all: netlists
 
@@ -37,6 +37,17 @@ layout: netlists
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator.tcl > build/layout.log 2>&1
 	@test -s build/layout/resonator.gds -a -s build/layout/ota.gds || { tail build/layout.log; exit 1; }
 
+# flat netlists with wiring capacitance and merged fingers, one Magic run per cell
+PEX_CELLS := ota resonator
+
+pex: layout
+	@mkdir -p build/pex
+	@for cell in $(PEX_CELLS); do \
+	  rm -f build/pex/$$cell.spice; CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/$$cell.log 2>&1; \
+	  grep -q '^\.subckt '$$cell'\b' build/pex/$$cell.spice || { tail build/pex/$$cell.log; exit 1; }; \
+	  echo "build/pex/$$cell.spice"; \
+	done
+
 plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/resonator.gds doc/resonator_layout.png 1600
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
@@ -52,7 +63,7 @@ test: test-measure signoff pending
 test-measure:
 	tclsh tests/run.tcl
 
-signoff: netlists layout
+signoff: netlists pex
 	@set -e; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
