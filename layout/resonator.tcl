@@ -1046,6 +1046,12 @@ proc draw_ota {} {
         }
     }
 
+    # The ota bench opens the common-mode loop at CMC, so the net keeps its
+    # name in the extracted cell.
+    lassign [lindex [dict get $ota_trunks CMC] 0] tx tw
+    box values [grid [expr {$tx - $tw / 2}]] [grid [expr {$cmfb_height - 1.0}]] [grid [expr {$tx + $tw / 2}]] [grid [expr {$cmfb_height + 1.0}]]
+    label CMC c metal3
+
     # ------------------------------------------------ pads and rails
     foreach {part offset} [list ota_core $cmfb_height ota_cmfb 0] {
         lassign $ota_part($part) part_west part_east - pads
