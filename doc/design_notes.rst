@@ -290,6 +290,31 @@ that showed them.
    4.4 % notch error. Its figures were discarded. Netlists are rebuilt by
    make from the committed schematics before every run.
 
+6.2 Finger-level extraction too slow to simulate
+   Magic's flat netlist makes every finger its own BSIM4 instance (1,444
+   MOSFETs in the resonator against 188 merged), and one extracted ring
+   run took 988 s against about 110 s for the schematic. ``make pex``
+   extracts capacitance only, merges parallel fingers into one device with
+   the summed width and nf, and keeps every capacitor (100 % of Magic's
+   wiring capacitance). The ring result moves by 0.0025 points (tt, fs/4).
+
+6.3 Merged fingers as M copies
+   ext2spice's own merge writes M=N and scales one finger's junction areas
+   by N, which misstated the areas of some nodes by half, and the kit
+   scales mismatch with w*l*mult, not M. The script extracts with
+   ``merge none`` and sums widths, areas and perimeters itself.
+
+6.4 Net names in the project's extraction
+   With only the ports labelled in the top cell, the inner nets came out
+   with generated names and the benches could not probe wp, wn or CMC.
+   The resonator labels its inner nets on their metal3 trunks, and the OTA
+   labels CMC. Subcell labels are erased before flattening, because the
+   two OTAs' OUTP labels would otherwise join.
+
+6.5 Capacitor order from run to run
+   Magic writes the coupling capacitors in a different order on each run,
+   so the script sorts them and the netlist is the same byte for byte.
+
 7. Layout
 ---------
 
