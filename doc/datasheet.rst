@@ -129,43 +129,43 @@ quantizer).
 5. Results
 ----------
 
-The figures in sections 5.1 to 5.3 are from the transistor schematic (kit
-models, junction areas, estimated wire loads on the cells that stay
-schematic), from one run of ``make test`` on a clean clone
-(``signoff run signoff/venbpsd.toml``). The resonator schematic carries no
-wire-load estimate, because it is drawn. The mod bench runs the whole
-modulator for 320 cycles after reset, with a -6 dBFS tone in DFT bin 43
-(range 0) or 64 (range 1) of the last 256 bits. The tone error is taken
-against the ideal real-number model fed with the same sampled inputs, and the
-notch is the pole pair fitted to the run's own x1, u and y. Section 5.5 gives
-the drawn and extracted resonator.
+The figures in sections 5.1 to 5.3 are from ``signoff run
+signoff/venbpsd.toml`` on the committed sources. The resonator and the OTA
+(in the adder too) run as drawn, from the merged capacitance extraction of
+``make pex``. The bias, clock generator, quantizer and gates are schematic,
+with estimated wire loads. The mod bench runs the whole modulator for 320
+cycles after reset, with a -6 dBFS tone in DFT bin 43 (range 0) or 64
+(range 1) of the last 256 bits. The tone error is taken against the ideal
+real-number model fed with the same sampled inputs, and the notch is the
+pole pair fitted to the run's own x1, u and y. Section 5.5 gives the drawn
+resonator.
 
 5.1 Main function
 ~~~~~~~~~~~~~~~~~
 
-The worst value of each row at each corner is given below.
+The worst value of each row at each corner is given below (extracted).
 
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.38    0.22     0.41    0.7
-Notch error from fs/4 (%)            0.63    0.39     0.67    0.7
-Tone error near fs/6 (dB)            0.24    0.085    0.14    1
-Tone error near fs/4 (dB)            0.16    0.097    0.097   1
-Ringing error from fs/6 (%)          0.42    0.32     0.40    0.7
-Ringing error from fs/4 (%)          0.63    0.56     0.65    0.7
-Peak OTA swing after the kick (V)    0.10    0.09     0.11
-Peak x1 and w per side, fs/6 (V)     0.35    0.35     0.37
-Integrator settling, worst (%)               0.27             0.5
-Power (mW)                           8.40                     9
+Notch error from fs/6 (%)            0.48    0.42     0.40    0.7
+Notch error from fs/4 (%)            0.06    0.20     0.45    0.7
+Tone error near fs/6 (dB)            0.010   0.079    0.11    1
+Tone error near fs/4 (dB)            0.097   0.097    0.097   1
+Ringing error from fs/6 (%)          0.49    0.47     0.41    0.7
+Ringing error from fs/4 (%)          0.06    0.37     0.45    0.7
+Peak OTA swing after the kick (V)    0.08    0.08     0.09
+Peak x1 and w per side, fs/6 (V)     0.33    0.33     0.35
+Integrator settling, worst (%)               0.21             0.5
+Power (mW)                           9.06                     9
 ===================================  ======  =======  ======  ========
 
-Over 20 mismatch samples at tt the ringing error reaches 0.50 % (fs/6) and
-0.68 % (fs/4). The fs/4 rows hold with little margin, because finite gain
-against the feedback factor sets most of the error (design notes, section
-5.14). The peak state per side at fs/6 reaches the 0.36 V that the outputs
-allow at ss_cold, where the OTA gain at the edge is 63.2 dB. The settling
-row is set by INT1 in PH2 at fs/4, on the C1 w step with w at 0.95 FS.
+Over 20 mismatch samples at tt the ringing error reaches 0.54 % (fs/6) and
+0.14 % (fs/4). On the schematic the same rows read at most 0.29 % (ring)
+and 0.27 % (notch) at every corner, and the extracted fs/6 error is about
+0.2 points larger than the schematic one, while the fs/4 error is smaller.
+Power is 8.65 mW on the schematic. The extracted wiring of the phase nets
+and the boosters adds about 0.4 mW, and the row is missed by 0.06 mW.
 
 5.2 OTA
 ~~~~~~~
@@ -174,27 +174,30 @@ Each OTA is measured in every network it meets, with the loop broken by
 double injection and the CMFB capacitors in place, including the adder hold
 network and each OTA in the non-overlap gaps. The gain is the lowest DC gain
 over balanced outputs and +-0.36 V per side. The worst network at each
-corner is given below.
+corner is given below (extracted OTA in the differential networks, the
+schematic ota_core and ota_cmfb in the opened common-mode loop).
 
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-DC gain over the range (dB)          62.5    63.2     60.4    60
-Differential phase margin (deg)      64.1    60.8     66.1    55
-Common-mode phase margin (deg)       78.2    70.8     83.0    45
+DC gain over the range (dB)          75.6    74.1     76.5    60
+Differential phase margin (deg)      68.3    65.8     68.1    55
+Common-mode phase margin (deg)       64.4    68.6     66.9    45
 ===================================  ======  =======  ======  ========
 
 In ``make step`` (OTA2 in hold at ff_hot, 10 fF stepping 1 V into each
-virtual ground) the output overshoots the step by 0.49 %, inside the 5 %
-review target.
+virtual ground, schematic) the output overshoots the step by 4.3 %, inside
+the 5 % review target.
 
 5.3 Start-up and common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From a supply ramp with every capacitor discharged, every OTA output common
-mode enters and stays within 20 mV of VCM after 24 cycles at tt, 28 at ss_cold and 21 at ff_hot, against the 64-cycle
-row. After 100
-cycles the common-mode error is at most 5.1 mV (startup bench, schematic).
+mode enters and stays within 20 mV of VCM after 19 cycles at tt, 25 at
+ss_cold and 16 at ff_hot, against the 64-cycle row. After 100 cycles the
+common-mode error is at most 2.9 mV at tt, 0.9 mV at ff_hot and 11.6 mV
+(OTA1) at ss_cold, so the 10 mV target is missed at ss_cold (startup bench,
+extracted).
 
 5.4 Recorded runs outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,25 +233,27 @@ signs after both previous decisions, VALID rose 1.11 to 2.02 ns after PH2
 fell, the DAC gate 0.13 to 0.56 ns after VALID, and the adder reset 0.13 to
 0.15 ns after VALID (run before the wire loads were added).
 
-``make crossings`` ran the ota bench at the five crossing corners below
-(schematic). The gain at the edge of the +-0.36 V range is missed at 85 C
-with 1.7 V, and that case is open.
+``make crossings`` ran the shortest bench of every block at the five
+crossing corners (schematic). The worst figures are given below.
 
-===================  ============  ============  =========
-Corner               Lowest gain   Worst margin  CM margin
-===================  ============  ============  =========
-ss, 85 C, 1.7 V      55.1 dB       64.7 deg      73.5 deg
-ff, 85 C, 1.7 V      52.2 dB       67.2 deg      79.4 deg
-ff, -40 C, 1.9 V     64.5 dB       62.3 deg      81.5 deg
-tt, res, cap high    62.6 dB       64.7 deg      76.5 deg
-tt, res, cap low     62.4 dB       63.5 deg      80.3 deg
-===================  ============  ============  =========
+===================  =========  ======  =======  =======  ========  =======
+Corner               Gain (dB)  PM      Settle   Ring     VALID     Start
+===================  =========  ======  =======  =======  ========  =======
+ss, 85 C, 1.7 V      62.7       69.7    0.037 %  0.23 %   2.26 ns   21
+ff, 85 C, 1.7 V      59.0       71.1    0.131 %  0.25 %   1.65 ns   17
+ff, -40 C, 1.9 V     80.3       70.8    0.007 %  0.23 %   1.44 ns   20
+tt, res, cap high    75.7       70.3    0.035 %  0.22 %   1.80 ns   20
+tt, res, cap low     75.5       70.5    0.025 %  0.38 %   1.80 ns   20
+===================  =========  ======  =======  =======  ========  =======
 
-The settle bench was started at the crossings and stopped before it
-finished. It showed the output common mode 26 to 29 mV off VCM at ff, 85 C,
-1.7 V after 15 cycles, against 6 to 7 mV at ss, 85 C, 1.7 V. The ring,
-quantizer and start-up benches were not run at the crossings, and the
-200-sample mismatch run (``make mismatch``) was not run.
+The gain is the lowest over the +-0.36 V range, PM the worst differential
+margin in degrees, VALID the latest quantizer decision after PH2 falls and
+Start the start-up cycles. The gain at the edge of the range is missed at
+ff, 85 C, 1.7 V, where the PMOS cascodes run out of headroom at the top of
+the swing, and the settle bench there shows the x1 common mode 23 to 26 mV
+off VCM. Both stand open. The 200-sample mismatch run (``make mismatch``)
+was not run, because its 400 ring runs of about 110 s did not fit beside
+the other runs.
 
 Noise is not estimated yet. ngspice devices are silent in transient, so
 no figure above contains thermal noise.
@@ -258,58 +263,48 @@ no figure above contains thermal noise.
 
 The resonator with its C1 bank, switches, gates and both OTAs is drawn by
 one Magic script (``make layout``), with the OTA drawn once and placed
-twice. OTA1, the INT1 array, the switch rows, the INT2 array and OTA2 are
-placed from west to east. Each integrator's units sit in a point-symmetric
+twice. OTA1, the INT1 array, the switch bands, the INT2 array and OTA2 are
+placed from west to east, and the C0 and C1 switches sit in the bands of
+their own capacitor rows. Each integrator's units sit in a point-symmetric
 array with a ring of dummy units, the switched half of the C1 bank is
-interleaved with the fixed half, and the OTA input pair is drawn ABBA with
-dummy fingers. The figures below are from ``signoff run
-signoff/resonator.toml`` in the same ``make test`` (extracted, capacitance
-only).
+interleaved with the fixed half, the OTA input pair is drawn ABBA with
+dummy fingers, and each booster's pair is interleaved beside its own
+cascode. ``make pex`` extracts capacitance only, with parallel fingers
+merged into one device of the summed width. The figures below are from
+``signoff run signoff/resonator.toml``.
 
 ==================================  ===================================
 Item                                Result
 ==================================  ===================================
 DRC (KLayout deck, Magic rules)     0 errors, resonator and ota
 LVS                                 match, resonator and ota
-Area                                295,430 um2 (ota 71,565 um2)
-Wiring on X1P, wp                   315 fF, 330 fF (183 fF in the OTA)
-Wiring on each C1 bottom plate      180 to 200 fF
+Area                                251,280 um2 (ota 52,237 um2)
+Wiring on X1P, wp                   309 fF, 324 fF
+Wiring on g1a, g1b                  189 fF, 207 fF
+Wiring on each C1 bottom plate      187 to 200 fF
 ==================================  ===================================
 
-The extracted ringing error is given below against the 0.7 % row. The tt
-figures are from a run of ``signoff run signoff/resonator.toml`` on the
-committed OTA sizes. In the clean-clone run the six extracted ring runs
-shared the machine with the modulator configuration and stopped at the
-30-minute bench limit, so the ss_cold and ff_hot figures below are from the
-previous OTA sizing (tail 4 x 840/2 um, PMOS cascodes 960/1 um), drawn in the
-same floorplan. The bench limit is now 60 minutes.
+The extracted ringing error is given below against the 0.7 % row.
 
 ==================  ======  =======  ======
 Range               tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-fs/6 (%)            0.87    0.95     1.14
-fs/4 (%)            2.10    2.42     2.93
+fs/6 (%)            0.49    0.47     0.41
+fs/4 (%)            0.06    0.37     0.45
 ==================  ======  =======  ======
-
-The extracted resonator rings low. The added load leaves INT2 in PH1 and
-INT1 in PH2 unsettled by more than 1 %, because the OTA already settles with
-a time constant of about 2.3 ns on the schematic (design notes, section
-7.11). The row is open, and the modulator configuration keeps the schematic
-resonator until it is met.
 
 6. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the
-pending file of the sign-off configurations. The open rows are the extracted
-ringing row of the drawn resonator, the model rows (ringing against the
-transistors, SNDR at both centres), and the logic and flow rows, because
-venbpsd_ctrl is not built. RANGE and RST_N drive the resonator's gates
-directly. The model's non-idealities, the model and logic faults, the
-crossing runs other than the ota bench, the 200-sample mismatch run and the
-noise estimate are also open, as are the design targets that the rows do
-not set (66 dB of gain over the range, 0.45 % ringing error and 0.25 %
-settling on the schematic). Two faults are planted: one unit missing from
-the switched half of the C1 bank in the schematic, which the fs/4 ringing
-row catches, and one switched C1 unit drawn in the wrong half of the array
-map, which LVS catches.
+pending file of the sign-off configurations. The open rows are power at tt
+on the extracted core (9.06 mW against 9 mW), the model rows (ringing
+against the transistors, SNDR at both centres), and the logic and flow
+rows, because venbpsd_ctrl is not built. RANGE and RST_N drive the
+resonator's gates directly. The model's non-idealities, the model and logic
+faults, the gain at the swing edge at ff, 85 C, 1.7 V, the 200-sample
+mismatch run, the noise estimate and the substrate tap rings around the
+arrays are also open. Two faults are planted: one unit of the switched C1
+half dropped from both the schematic and the layout, which the fs/4
+ringing row catches, and one switched C1 unit strapped to the wrong virtual
+ground in the layout, which LVS catches.

@@ -281,6 +281,14 @@ that showed them.
    start-up bench reads 8.3 mV (tt) and 8.5 mV (ff_hot) of final
    common-mode error.
 
+5.23 Power of the extracted core
+   With the drawn resonator and OTA in the modulator, power at tt rose from
+   8.65 mW (schematic) to 9.06 mW against the 9 mW row (signoff run of the
+   modulator configuration). The extracted wiring of the phase nets, about
+   0.33 to 0.41 pF each, and the booster tails add about 0.4 mW. The row is
+   open. A VBP branch at half its current and a bias replica at 1/16 would
+   save about 0.19 mW, and were not run.
+
 6. Verification flow
 --------------------
 

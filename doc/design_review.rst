@@ -140,7 +140,7 @@ were run.
      - ota bench, gain_db taken as the lowest DC gain over balanced outputs
        and +-0.36 V per side, every corner. The mod bench prints
        x1_side_v and w_side_v.
-     - Open. The lowest gain over the range is 62.5 dB (tt), 63.2 dB (ss_cold) and 60.4 dB (ff_hot), so the 60 dB row is met and the 66 dB target is missed (ota bench, schematic). At ss 85 C and ff 85 C with 1.7 V the edge gain falls to 55.1 and 52.2 dB (make crossings). The mod bench reads up to 0.37 V per side on x1 and 0.35 V on w at fs/6, ff_hot.
+     - Met at the three corners, open at one crossing. With the gain-boosted NMOS cascodes the lowest gain over the range is 75.6 dB (tt), 74.1 dB (ss_cold) and 76.5 dB (ff_hot) on the extracted OTA, above the 66 dB target. At ff 85 C 1.7 V the edge gain is 59.0 dB and at ss 85 C 1.7 V 62.7 dB (make crossings, schematic). The mod bench reads up to 0.33 V per side on x1 and 0.35 V on w at fs/6 (extracted).
    * - R13
      - The adder between the fall of PH2 and its reset (Cf alone) had
        52.1 degrees at ff_hot, and OTA1 and OTA2 in the non-overlap gaps
@@ -150,7 +150,7 @@ were run.
        network keeps 55 degrees with margin.
      - ota bench, one line for the adder hold network and one for each OTA
        in the gaps, in ota_pm and cmfb_pm at every corner.
-     - Met. The ota bench measures the adder hold network and each OTA in the gaps, and the worst network keeps 60.8 degrees (ss_cold, schematic).
+     - Met. The ota bench measures the adder hold network and each OTA in the gaps, and the worst network keeps 65.8 degrees (ss_cold, extracted OTA).
    * - R14
      - INT1 in PH2 at fs/4 read 0.49 % at ss_cold against 0.5 %, and the
        C1 path switches alone gave 0.52 ns of RC.
@@ -159,7 +159,7 @@ were run.
        virtual-ground switches on each C1 half, and at most 0.25 % on the
        schematic before the core is drawn.
      - settle row at ss_cold, schematic and then extracted.
-     - Partly met. The settle row reads 0.27 % worst (INT1 in PH2, fs/4, ss_cold, schematic) against the 0.25 % target. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures. The extracted resonator is not yet in the modulator configuration.
+     - Met. The settle row reads 0.069 % on the schematic and 0.21 % on the extracted resonator (worst at ss_cold, fs/4), against the 0.25 % target on the schematic. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures.
    * - R15
      - The settle bench held VALID static and stepped INT1 in PH2 with the
        A1 charge alone, so it missed the loop's largest transfer
@@ -178,13 +178,13 @@ were run.
      - The CMFB reference comes from a replica of the OTA's own current
        balance.
      - startup row at every corner.
-     - Met. The start-up row reads 21 to 28 cycles, and the final output common-mode error is at most 5.1 mV at tt, ss_cold and ff_hot (startup bench, schematic). At ff 85 C and 1.7 V the outputs sit 26 to 29 mV off VCM after 15 cycles (settle bench at that crossing), which is open.
+     - Partly met. The start-up row reads 16 to 25 cycles (extracted). The final common-mode error is 2.9 mV (tt) and 0.9 mV (ff_hot) but 11.6 mV on OTA1 at ss_cold, over the 10 mV target. At ff 85 C and 1.7 V the x1 common mode sits 23 to 26 mV off VCM in the settle bench (make crossings, schematic). Both are open.
    * - R17
      - OTA2 in hold at ff_hot overshot a 10 fF step by 12.4 %.
      - minor
      - With R13.
      - make step at ff_hot.
-     - Met. make step at ff_hot overshoots by 0.49 %.
+     - Met. make step at ff_hot overshoots by 4.3 % with the boosted OTA (schematic).
    * - R18
      - The leaf schematics were grids of devices written by a generator,
        the ota bench kept a second copy of the OTA, and a missing crossover

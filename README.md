@@ -28,38 +28,40 @@ A0 = B0 = 0.95, A1 = B1 = 0.47, A2 = C0 = 1 and C1 = 1 or 2.
 
 ## Results
 
-The modulator's rows are judged in `signoff/venbpsd.toml` on the transistor
-schematic (kit models, junction areas, estimated wire loads on the cells that
-stay schematic). The resonator with its C1 bank and both OTAs is also drawn
-in Magic, and `signoff/resonator.toml` judges its ringing row on the
-extracted layout. The extracted core does not meet that row yet, so the
-modulator still runs the schematic resonator. The table below gives the
-worst value of every row over tt, ss_cold and ff_hot (and over 20 mismatch
-samples for the mismatch rows) from one `make test` on a clean clone. The
-venbpsd datasheet (section 5) gives the per-corner values.
+The modulator's rows are judged in `signoff/venbpsd.toml`. The resonator,
+with its C1 bank and both OTAs, and the OTA itself (also in the adder) run
+as drawn in Magic, from the merged capacitance extraction of `make pex`.
+The bias, clock generator, quantizer and gates stay schematic, with
+estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
+DRC, LVS and ringing row. The table below gives the worst value of every
+row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
+mismatch rows) from `signoff run signoff/venbpsd.toml` on the committed
+sources. The venbpsd datasheet (section 5) gives the per-corner values.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.38 % | tt | schematic |
-| Notch error from fs/4, typical (mod) | at most 0.7 % | 0.63 % | tt | schematic |
-| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.41 % | ff_hot | schematic |
-| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.67 % | ff_hot | schematic |
-| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.24 dB | tt | schematic |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.16 dB | tt | schematic |
-| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.42 % | tt | schematic |
-| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.65 % | ff_hot | schematic |
-| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.50 % | tt | schematic |
-| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.68 % | tt | schematic |
-| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 2.10 % (fs/4), missed | tt | extracted |
-| OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 60.4 dB | ff_hot | schematic |
-| Differential phase margin, worst network (ota) | at least 55 deg | 60.8 deg | ss_cold | schematic |
-| Common-mode loop phase margin (ota) | at least 45 deg | 70.8 deg | ss_cold | schematic |
-| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.27 % | ss_cold, fs/4 | schematic |
-| Power, supply and references (mod) | at most 9 mW | 8.40 mW | tt | schematic |
-| Start-up to OTA common mode within 20 mV | at most 64 cycles | 28 cycles | ss_cold | schematic |
+| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.48 % | tt | extracted |
+| Notch error from fs/4, typical (mod) | at most 0.7 % | 0.06 % | tt | extracted |
+| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
+| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.45 % | ff_hot | extracted |
+| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.11 dB | ff_hot | extracted |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.10 dB | tt | extracted |
+| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | tt | extracted |
+| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.45 % | ff_hot | extracted |
+| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.54 % | tt | extracted |
+| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.14 % | tt | extracted |
+| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | tt | extracted |
+| OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
+| Differential phase margin, worst network (ota) | at least 55 deg | 65.8 deg | ss_cold | extracted |
+| Common-mode loop phase margin (ota) | at least 45 deg | 64.4 deg | tt | extracted |
+| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.21 % | ss_cold, fs/4 | extracted |
+| Power, supply and references (mod) | at most 9 mW | 9.06 mW, missed | tt | extracted |
+| Start-up to OTA common mode within 20 mV | at most 64 cycles | 25 cycles | ss_cold | extracted |
 
-The model, SNDR, dynamic-range, IM3, logic and flow rows have no bench yet.
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
+The power row is missed by 0.06 mW on the extracted core (8.65 mW on the
+schematic) and stands in `signoff/pending`. The model, SNDR,
+dynamic-range, IM3, logic and flow rows have no bench yet. Rows not yet
+met, and parts not yet built, are listed in `signoff/pending`.
 
 ## Commands
 
@@ -69,7 +71,8 @@ make test    # measurement tests, the drawn core, signoff run on every configura
 ```
 
 `make sim` and `make test` build the netlists from the xschem schematics
-first, and `make test` also draws the resonator with `make layout`. The
+first, and `make test` also draws the resonator with `make layout` and
+extracts it with `make pex`. The
 project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen,
 KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`, the
 project's sign-off command. The last line of `signoff run` is its verdict,
