@@ -161,10 +161,11 @@ Power (mW)                           9.06                     9
 ===================================  ======  =======  ======  ========
 
 Over 20 mismatch samples at tt the ringing error reaches 0.54 % (fs/6) and
-0.14 % (fs/4). On the schematic the same rows read at most 0.29 % (ring)
-and 0.27 % (notch) at every corner, and the extracted fs/6 error is about
+0.14 % (fs/4). On the schematic (``signoff sim`` of the ring and mod
+benches at the three corners) the same rows read at most 0.29 % (ring)
+and 0.27 % (notch), and the extracted fs/6 error is about
 0.2 points larger than the schematic one, while the fs/4 error is smaller.
-Power is 8.65 mW on the schematic. The extracted wiring of the phase nets
+Power is 8.65 mW on the schematic (``signoff sim`` of the mod bench, tt). The extracted wiring of the phase nets
 and the boosters adds about 0.4 mW, and the row is missed by 0.06 mW.
 
 5.2 OTA
@@ -270,8 +271,10 @@ array with a ring of dummy units, the switched half of the C1 bank is
 interleaved with the fixed half, the OTA input pair is drawn ABBA with
 dummy fingers, and each booster's pair is interleaved beside its own
 cascode. ``make pex`` extracts capacitance only, with parallel fingers
-merged into one device of the summed width. The figures below are from
-``signoff run signoff/resonator.toml``.
+merged into one device of the summed width. DRC, LVS and the areas below
+are from ``signoff run signoff/resonator.toml``, and the wiring is the sum
+of every capacitor on the net in the netlist of ``signoff extract
+signoff/resonator.toml ota resonator``.
 
 ==================================  ===================================
 Item                                Result
