@@ -112,7 +112,7 @@ crossings: netlists
 	done
 
 # 200 mismatch samples of the ring bench for each range at tt, recorded in the datasheet
-mismatch: netlists
+mismatch: netlists pex
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) ring --corner tt --samples 200 -j $(JOBS) --out build/mismatch/ring \
 	  | tee build/mismatch/ring.log

@@ -62,7 +62,7 @@ cvon    von 0 20f
 .save v(ph2) v(x1p) v(x1n) v(xdut.wp) v(xdut.wn)
 
 .options reltol=1e-3
-.tran 0.1n {tstop}
+.tran 0.25n {tstop}
 
 .control
 set num_threads=1

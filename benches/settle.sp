@@ -27,7 +27,8 @@
 .param o1      = {s1}
 .param o2      = {s1+s2}
 .param o3      = {s1+s2+s3}
-.param tstop   = {(na+5)*t+o3}
+.param tend    = 3
+.param tstop   = {(na+tend)*t+o3}
 
 vvdd    vdd   0 {vdd}
 vvrefp  vrefp 0 1.4
@@ -130,7 +131,9 @@ set wb1 = $&wb1
 set xb2 = $&xb2
 
 * ---------------------------------------------------------------- PH1(6) held 300 ns longer
+* every run stops half a cycle after its last measured edge
 alterparam s1=300n
+alterparam tend=1.5
 reset
 run
 let t = 1/30e6
@@ -147,6 +150,7 @@ set wal = $&wl
 * ---------------------------------------------------------------- PH1(7) held 300 ns longer
 alterparam s1=0
 alterparam s2=300n
+alterparam tend=2.5
 reset
 run
 let t = 1/30e6
@@ -163,6 +167,7 @@ set wbl = $&wl
 * ---------------------------------------------------------------- PH2(7) held 300 ns longer
 alterparam s2=0
 alterparam s3=300n
+alterparam tend=3
 reset
 run
 let t = 1/30e6

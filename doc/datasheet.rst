@@ -92,11 +92,11 @@ Each booster compares its folding node with VBNC and drives its cascode
 gate, so the folding node is held at VBNC and the output resistance of the
 NMOS side rises by the booster gain. The switched-capacitor CMFB uses two
 sense units and two refresh units per output, with the refresh units
-charged between VCM and VBN in PH1. The bias cell takes VBN from a 1/8
+charged between VCM and VBN in PH1. The bias cell takes VBN from a 1/16
 half-circuit copy of the OTA (tail, input device at VCMI, both cascodes,
 both sinks), so the output common mode stays at VCM, and VBNC is the
 folding node of that copy, so the sinks of the OTA and of the copy see the
-same drain voltage. VBP comes from 120 uA through a copy of a top source and
+same drain voltage. VBP comes from 60 uA through a copy of a top source and
 its cascode. VBPC is a low-voltage cascode bias with 60 uA, so that the
 cascode gates charge quickly at start-up. VCMI is set by a high-resistance
 poly resistor near 0.4 V, with four MIM units of decoupling. There is no

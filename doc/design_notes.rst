@@ -266,13 +266,13 @@ that showed them.
    at tt and 70.1 at ff_hot, with 74.0 dB as the lowest gain over the swing
    (schematic).
 
-5.22 Operating point at the swing edge
+5.21 Operating point at the swing edge
    With the boosted cascodes, ngspice found no operating point for the ota
    bench at -0.72 V differential output (gmin and source stepping failed at
    tt and ss_cold), while +0.72 V converged. The bench now sets a nodeset
    on the outputs at their target voltages, and all three points converge.
 
-5.21 Replica out of step with the resized core
+5.22 Replica out of step with the resized core
    After the sinks and the input pair were shortened, the bias replica
    still copied the old devices, and the outputs sat 90 mV above VCM
    (start-up bench, tt). The replica now copies the new input device and
@@ -286,8 +286,21 @@ that showed them.
    8.65 mW (schematic) to 9.06 mW against the 9 mW row (signoff run of the
    modulator configuration). The extracted wiring of the phase nets, about
    0.33 to 0.41 pF each, and the booster tails add about 0.4 mW. The row is
-   open. A VBP branch at half its current and a bias replica at 1/16 would
-   save about 0.19 mW, and were not run.
+   open at this point. The VBP branch now carries 60 uA and the replica
+   copies the OTA at 1/16, which saves 0.19 mW of bias current. Power reads
+   8.88 mW at tt (signoff sim of the mod bench, drawn resonator and OTA).
+   Start-up at ss_cold takes 39 cycles instead of 25, because the smaller
+   branches charge the large PMOS gate loads more slowly.
+
+5.24 Narrow fingers in the 1/16 replica
+   The first 1/16 replica kept 23 fingers on its tail half, 5 um each,
+   while the OTA tail has wide fingers. The narrow fingers carry less
+   current at the same gate voltage, so CMC balanced 20 mV below VBN
+   (operating point of the ota bench, tt), the outputs settled 35 mV off
+   VCM and the start-up bench timed out at 101 cycles. The tail half now
+   has 12 fingers, and the offset is 0.8 mV. Halving the NCB branch at the
+   same time moved VBNC up by 31 mV through the narrow triode device, so
+   that branch keeps its 30 uA.
 
 6. Verification flow
 --------------------

@@ -1249,8 +1249,9 @@ proc slot_width {cell} {
     lassign $extent($cell) x1 - x2
     expr {max($x2 - $x1, [llength $leaf_ports($cell)] * $stub_pitch + 0.1) + 0.8}
 }
+set row_bands [lsort -integer [lsearch -all -inline -regexp [dict keys $bands] {^[0-9]+$}]]
 set switch_w 0.0
-foreach b {1 2 3 4 5 6 7 8} {
+foreach b $row_bands {
     set w 0.0
     foreach item [dict get $bands $b] { set w [expr {$w + [lindex $item 0] * [slot_width [lindex $item 1]]}] }
     set switch_w [expr {max($switch_w, $w)}]
@@ -1425,7 +1426,7 @@ proc draw_band {items x0 y} {
         hline metal4 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $by 0.2
     }
 }
-foreach b {1 2 3 4 5 6 7 8} { draw_band [dict get $bands $b] $switch_x $band_y($b) }
+foreach b $row_bands { draw_band [dict get $bands $b] $switch_x $band_y($b) }
 foreach g {gate0 gate1} { draw_band [dict get $bands $g] 1.0 $gate_y($g) }
 
 # ---------------------------------------------------------------- OTAs

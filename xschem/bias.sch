@@ -56,13 +56,13 @@ N -20 350 -20 400 {lab=IBIAS}
 C {devices/lab_pin.sym} 20 200 3 0 {name=l3 sig_type=std_logic lab=IBIAS}
 N 20 430 20 500 {lab=VSS}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {VBP: 120 uA through a copy} 140 -560 0 0 0.2 0.2 {}
+T {VBP: 60 uA through a copy} 140 -560 0 0 0.2 0.2 {}
 T {of a top source and its cascode} 140 -540 0 0 0.2 0.2 {}
-T {520/2, the OTA top source over 1.85} 240 -440 0 0 0.2 0.2 {}
+T {260/2, the OTA top source over 3.7} 240 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M2
 L=2
-W=520
-nf=52
+W=260
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 220 -420 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 220 -390 220 -360 {lab=PBX}
 N 220 -360 220 -330 {lab=PBX}
 C {devices/lab_pin.sym} 220 -360 2 0 {name=l7 sig_type=std_logic lab=PBX}
-T {520/2, cascode at its density} 240 -320 0 0 0.2 0.2 {}
+T {260/2, cascode at its density} 240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M3
 L=2
-W=520
-nf=52
+W=260
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,11 +99,11 @@ C {devices/lab_pin.sym} 220 -300 2 0 {name=l9 sig_type=std_logic lab=VDD}
 N 220 -270 220 0 {lab=VBP}
 N 220 0 220 370 {lab=VBP}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l10 sig_type=std_logic lab=VBP}
-T {6x reference} 240 440 0 0 0.2 0.2 {}
+T {3x reference} 240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M4
 L=1
-W=36
-nf=6
+W=18
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 420 -420 2 0 {name=l14 sig_type=std_logic lab=VDD}
 N 420 -390 420 -360 {lab=PTX}
 N 420 -360 420 -330 {lab=PTX}
 C {devices/lab_pin.sym} 420 -360 2 0 {name=l15 sig_type=std_logic lab=PTX}
-T {130/2, cascode density} 440 -320 0 0 0.2 0.2 {}
+T {260/2, cascode density} 440 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6
 L=2
 W=260
@@ -179,6 +179,7 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l20 sig_type=std_logic lab=VSS}
 N 420 430 420 500 {lab=VSS}
 T {NCB: 30 uA, gate of the replica cascode} 580 -600 0 0 0.2 0.2 {}
+T {130/2, cascode density} 640 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M8
 L=2
 W=130
@@ -238,14 +239,14 @@ spiceprefix=X
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=NCB}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
 N 620 330 620 500 {lab=VSS}
-T {VBN: half of the OTA at 1/8, diode at the output} 780 -640 0 0 0.2 0.2 {}
+T {VBN: half of the OTA at 1/16, diode at the output} 780 -640 0 0 0.2 0.2 {}
 T {every device at its own density and drain voltage,} 780 -620 0 0 0.2 0.2 {}
-T {so CMC balances at VBN; 76 uA charges the sink gates} 780 -600 0 0 0.2 0.2 {}
-T {top 120/2} 720 -460 0 0 0.2 0.2 {}
+T {so CMC balances at VBN; 38 uA charges the sink gates} 780 -600 0 0 0.2 0.2 {}
+T {top 60/2} 720 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -420 0 0 {name=M11
 L=2
-W=120
-nf=12
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,11 +263,11 @@ C {devices/lab_pin.sym} 820 -420 2 0 {name=l30 sig_type=std_logic lab=VDD}
 N 820 -390 820 -360 {lab=RPX}
 N 820 -360 820 -330 {lab=RPX}
 C {devices/lab_pin.sym} 820 -360 2 0 {name=l31 sig_type=std_logic lab=RPX}
-T {120/2} 720 -340 0 0 0.2 0.2 {}
+T {60/2} 720 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M12
 L=2
-W=120
-nf=12
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -282,11 +283,11 @@ C {devices/lab_pin.sym} 820 -300 2 0 {name=l33 sig_type=std_logic lab=VDD}
 N 820 -270 820 0 {lab=VBN}
 N 820 0 820 120 {lab=VBN}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l34 sig_type=std_logic lab=VBN}
-T {tail half 230/2} 940 -460 0 0 0.2 0.2 {}
+T {tail half 115/2 nf 12, 5 um fingers offset CMC by 20 mV} 940 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -420 0 0 {name=M17
 L=2
-W=230
-nf=23
+W=115
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -303,11 +304,11 @@ C {devices/lab_pin.sym} 920 -420 2 0 {name=l53 sig_type=std_logic lab=VDD}
 N 920 -390 920 -360 {lab=TRX}
 N 920 -360 920 -330 {lab=TRX}
 C {devices/lab_pin.sym} 920 -360 2 0 {name=l54 sig_type=std_logic lab=TRX}
-T {input device 80/0.35 at VCMI} 940 -320 0 0 0.2 0.2 {}
+T {input device 40/0.35 at VCMI} 940 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M18
 L=0.35
-W=80
-nf=8
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,12 +322,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l55 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} 920 -300 2 0 {name=l56 sig_type=std_logic lab=TRX}
 N 920 -270 920 225 {lab=VBNC}
-T {21/0.7, NMOS cascode copy} 840 140 0 0 0.2 0.2 {}
+T {10.5/0.7, NMOS cascode copy} 840 140 0 0 0.2 0.2 {}
 T {VBNC: the copy of the folding node,} 840 245 0 0 0.2 0.2 {}
 T {reference of the cascode boosters} 840 262 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M13
 L=0.7
-W=21
+W=10.5
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,11 +344,11 @@ C {devices/lab_pin.sym} 820 150 2 0 {name=l36 sig_type=std_logic lab=VSS}
 N 820 180 820 225 {lab=VBNC}
 N 820 225 820 270 {lab=VBNC}
 C {devices/lab_pin.sym} 820 225 2 0 {name=l37 sig_type=std_logic lab=VBNC}
-T {fixed sink over 8} 720 340 0 0 0.2 0.2 {}
+T {fixed sink over 16} 720 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M14
 L=0.5
-W=18.75
-nf=2
+W=9.375
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,10 +362,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 780 300 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 300 2 0 {name=l39 sig_type=std_logic lab=VSS}
 N 820 330 820 500 {lab=VSS}
-T {CMFB sink over 8} 880 340 0 0 0.2 0.2 {}
+T {CMFB sink over 16} 880 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M16
 L=0.5
-W=9.375
+W=4.6875
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
