@@ -1,4 +1,4 @@
-* startup: supply ramp with discharged capacitors, 72 cycles
+* startup: supply ramp with discharged capacitors, 100 cycles
 * ---------------------------------------------------------------------------
 * startup.sp: start-up testbench of the core blocks
 * ---------------------------------------------------------------------------
@@ -14,7 +14,7 @@
 .param fs      = 30e6
 .param period  = {1/fs}
 .param tramp   = 100n
-.param tstop   = {72*period}
+.param tstop   = {100*period}
 
 vvdd    vdd   0 pwl(0 0 {tramp} {vdd})
 vvrefp  vrefp 0 pwl(0 0 {tramp} 1.4)
@@ -46,7 +46,6 @@ cdout   dout  0 100f
 set num_threads=1
 run
 let period = 1/30e6
-let ncycles = 72
 let e1 = abs((v(xdut.x1p)+v(xdut.x1n))/2 - v(vcm))
 let e2 = abs((v(xdut.xres.wp)+v(xdut.xres.wn))/2 - v(vcm))
 let e3 = abs((v(xdut.vop)+v(xdut.von))/2 - v(vcm))
@@ -62,7 +61,7 @@ echo "final common-mode error: OTA1 $&e1last, OTA2 $&e2last, OTA3 $&e3last V"
 * 20 mV sets the count, and one still outside at the end fails the row
 let lastbad = 0
 let m = 1
-while m le 2*ncycles
+while m le 200
   let tsample = m*period/2 - 0.2e-9
   meas tran esample find emax at=$&tsample
   if esample gt 0.02
@@ -71,9 +70,9 @@ while m le 2*ncycles
   let m = m + 1
 end
 let cycles = ceil(lastbad/2)
-if lastbad ge 2*ncycles - 1
-  let cycles = ncycles + 1
-  echo "common mode still off by $&elast V at $&ncycles cycles"
+if lastbad ge 199
+  let cycles = 101
+  echo "common mode still off by $&elast V at 100 cycles"
 end
 echo "cycles = $&cycles"
 .endc

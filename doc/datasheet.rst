@@ -129,8 +129,9 @@ quantizer).
 5. Results
 ----------
 
-The figures in sections 5.1 to 5.3 are from ``signoff run
-signoff/venbpsd.toml`` on the committed sources. The resonator and the OTA
+The figures in sections 5.1 to 5.3 are from ``signoff sim`` of each bench
+of signoff/venbpsd.toml at tt, ss_cold and ff_hot on the committed sources,
+the benches that ``signoff run`` judges. The resonator and the OTA
 (in the adder too) run as drawn, from the merged capacitance extraction of
 ``make pex``. The bias, clock generator, quantizer and gates are schematic,
 with estimated wire loads. The mod bench runs the whole modulator for 320
@@ -148,25 +149,26 @@ The worst value of each row at each corner is given below (extracted).
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.48    0.42     0.40    0.7
-Notch error from fs/4 (%)            0.06    0.20     0.45    0.7
-Tone error near fs/6 (dB)            0.010   0.079    0.11    1
-Tone error near fs/4 (dB)            0.097   0.097    0.097   1
-Ringing error from fs/6 (%)          0.49    0.47     0.41    0.7
-Ringing error from fs/4 (%)          0.06    0.37     0.45    0.7
-Peak OTA swing after the kick (V)    0.08    0.08     0.09
-Peak x1 and w per side, fs/6 (V)     0.33    0.33     0.35
-Integrator settling, worst (%)               0.21             0.5
-Power (mW)                           9.06                     9
+Notch error from fs/6 (%)            0.48    0.42     0.41    0.7
+Notch error from fs/4 (%)            0.06    0.22     0.43    0.7
+Tone error near fs/6 (dB)            0.001   0.079    0.11    1
+Tone error near fs/4 (dB)            0.16    0.097    0.097   1
+Ringing error from fs/6 (%)          0.48    0.48     0.41    0.7
+Ringing error from fs/4 (%)          0.06    0.43     0.44    0.7
+Peak OTA swing after the kick (V)    0.09    0.09     0.09
+Peak x1 and w per side, fs/6 (V)     0.32    0.33     0.35
+Integrator settling, worst (%)               0.22             0.5
+Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
 
-Over 20 mismatch samples at tt the ringing error reaches 0.54 % (fs/6) and
-0.14 % (fs/4). On the schematic (``signoff sim`` of the ring and mod
-benches at the three corners) the same rows read at most 0.29 % (ring)
-and 0.27 % (notch), and the extracted fs/6 error is about
-0.2 points larger than the schematic one, while the fs/4 error is smaller.
-Power is 8.65 mW on the schematic (``signoff sim`` of the mod bench, tt). The extracted wiring of the phase nets
-and the boosters adds about 0.4 mW, and the row is missed by 0.06 mW.
+Over samples 1 to 20 of ``make mismatch`` at tt the ringing error reaches
+0.54 % (fs/6) and 0.13 % (fs/4), and section 5.4 gives all 200
+samples. On the schematic, before the VBP branch and the bias replica were
+halved (``signoff sim`` of the ring and mod benches at the three corners),
+the same rows read at most 0.29 % (ring) and 0.27 % (notch). The extracted
+fs/6 error is about 0.2 points larger than the schematic one, while the
+fs/4 error is smaller, and the cause has not been found. Power at tt is
+8.74 mW at range 0 and 8.88 mW at range 1.
 
 5.2 OTA
 ~~~~~~~
@@ -182,8 +184,8 @@ schematic ota_core and ota_cmfb in the opened common-mode loop).
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
 DC gain over the range (dB)          75.6    74.1     76.5    60
-Differential phase margin (deg)      68.3    65.8     68.1    55
-Common-mode phase margin (deg)       64.4    68.6     66.9    45
+Differential phase margin (deg)      69.7    66.7     69.0    55
+Common-mode phase margin (deg)       65.2    68.3     68.3    45
 ===================================  ======  =======  ======  ========
 
 In ``make step`` (OTA2 in hold at ff_hot, 10 fF stepping 1 V into each
@@ -194,10 +196,10 @@ the 5 % review target.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From a supply ramp with every capacitor discharged, every OTA output common
-mode enters and stays within 20 mV of VCM after 19 cycles at tt, 25 at
-ss_cold and 16 at ff_hot, against the 64-cycle row. After 100 cycles the
-common-mode error is at most 2.9 mV at tt, 0.9 mV at ff_hot and 11.6 mV
-(OTA1) at ss_cold, so the 10 mV target is missed at ss_cold (startup bench,
+mode enters and stays within 20 mV of VCM after 30 cycles at tt, 39 at
+ss_cold and 25 at ff_hot, against the 64-cycle row. After 100 cycles the
+common-mode error is at most 9.0 mV at tt (OTA1), 5.4 mV at ss_cold and
+6.6 mV at ff_hot (OTA2), inside the 10 mV target (startup bench,
 extracted).
 
 5.4 Recorded runs outside CI
@@ -235,26 +237,39 @@ fell, the DAC gate 0.13 to 0.56 ns after VALID, and the adder reset 0.13 to
 0.15 ns after VALID (run before the wire loads were added).
 
 ``make crossings`` ran the shortest bench of every block at the five
-crossing corners (schematic). The worst figures are given below.
+crossing corners (schematic, with the bias of section 4). The worst
+figures are given below.
 
 ===================  =========  ======  =======  =======  ========  =======
 Corner               Gain (dB)  PM      Settle   Ring     VALID     Start
 ===================  =========  ======  =======  =======  ========  =======
-ss, 85 C, 1.7 V      62.7       69.7    0.037 %  0.23 %   2.26 ns   21
-ff, 85 C, 1.7 V      59.0       71.1    0.131 %  0.25 %   1.65 ns   17
-ff, -40 C, 1.9 V     80.3       70.8    0.007 %  0.23 %   1.44 ns   20
-tt, res, cap high    75.7       70.3    0.035 %  0.22 %   1.80 ns   20
-tt, res, cap low     75.5       70.5    0.025 %  0.38 %   1.80 ns   20
+ss, 85 C, 1.7 V      62.8       69.0    0.70 %   0.42 %   2.26 ns   30
+ff, 85 C, 1.7 V      59.0       70.6    1.01 %   0.34 %   1.65 ns   26
+ff, -40 C, 1.9 V     80.3       69.9    0.13 %   0.46 %   1.44 ns   32
+tt, res, cap high    75.7       69.1    0.30 %   0.39 %   1.80 ns   30
+tt, res, cap low     75.6       70.2    0.39 %   0.59 %   1.80 ns   31
 ===================  =========  ======  =======  =======  ========  =======
 
 The gain is the lowest over the +-0.36 V range, PM the worst differential
 margin in degrees, VALID the latest quantizer decision after PH2 falls and
-Start the start-up cycles. The gain at the edge of the range is missed at
-ff, 85 C, 1.7 V, where the PMOS cascodes run out of headroom at the top of
-the swing, and the settle bench there shows the x1 common mode 23 to 26 mV
-off VCM. Both stand open. The 200-sample mismatch run (``make mismatch``)
-was not run, because its 400 ring runs of about 110 s did not fit beside
-the other runs.
+Start the start-up cycles. Two crossings miss a row. The gain at the edge
+of the range is 59.0 dB at ff, 85 C, 1.7 V, where the PMOS cascodes run out
+of headroom at the top of the swing. INT2 settles to 0.70 % at ss, 85 C,
+1.7 V and to 1.01 % at ff, 85 C, 1.7 V against the 0.5 % row, in its DAC
+step and its PH1 transfer at fs/4. The settle run at ff, 85 C, 1.7 V with
+the previous bias (a 120 uA VBP branch and a 1/8 replica) reads 1.02 %, so
+the bias trim is not the cause, and the cause has not been found. Both
+stand open.
+
+``make mismatch`` ran 200 mismatch samples of the ring bench at tt for
+each range, on the drawn resonator and OTA. The spread is given below.
+
+=========  =======  ======  ========  =====================
+Range      Mean     Sigma   Worst     Worst sample
+=========  =======  ======  ========  =====================
+fs/6       0.486 %  0.023   0.551 %   120
+fs/4       0.069 %  0.029   0.135 %   9
+=========  =======  ======  ========  =====================
 
 Noise is not estimated yet. ngspice devices are silent in transient, so
 no figure above contains thermal noise.
@@ -287,27 +302,27 @@ Wiring on g1a, g1b                  189 fF, 207 fF
 Wiring on each C1 bottom plate      187 to 200 fF
 ==================================  ===================================
 
-The extracted ringing error is given below against the 0.7 % row.
+The extracted ringing error (``signoff sim`` of the ring bench at each
+corner) is given below against the 0.7 % row.
 
 ==================  ======  =======  ======
 Range               tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-fs/6 (%)            0.49    0.47     0.41
-fs/4 (%)            0.06    0.37     0.45
+fs/6 (%)            0.48    0.48     0.41
+fs/4 (%)            0.06    0.43     0.44
 ==================  ======  =======  ======
 
 6. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the
-pending file of the sign-off configurations. The open rows are power at tt
-on the extracted core (9.06 mW against 9 mW), the model rows (ringing
+pending file of the sign-off configurations. The open rows are the model rows (ringing
 against the transistors, SNDR at both centres), and the logic and flow
 rows, because venbpsd_ctrl is not built. RANGE and RST_N drive the
 resonator's gates directly. The model's non-idealities, the model and logic
-faults, the gain at the swing edge at ff, 85 C, 1.7 V, the 200-sample
-mismatch run, the noise estimate and the substrate tap rings around the
-arrays are also open. Two faults are planted: one unit of the switched C1
+faults, the gain at the swing edge at ff, 85 C, 1.7 V, the INT2 settling
+at both 85 C, 1.7 V crossings, the noise estimate and the substrate tap
+rings around the arrays are also open. Two faults are planted: one unit of the switched C1
 half dropped from both the schematic and the layout, which the fs/4
 ringing row catches, and one switched C1 unit strapped to the wrong virtual
 ground in the layout, which LVS catches.

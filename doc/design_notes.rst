@@ -302,6 +302,15 @@ that showed them.
    same time moved VBNC up by 31 mV through the narrow triode device, so
    that branch keeps its 30 uA.
 
+5.25 INT2 settling at the hot 1.7 V crossings
+   make crossings on the schematic reads 0.70 % of settling error at ss,
+   85 C, 1.7 V and 1.01 % at ff, 85 C, 1.7 V against the 0.5 % row, in
+   INT2's DAC step and its PH1 transfer at fs/4, while ss_cold reads
+   0.22 %. The same run at ff, 85 C, 1.7 V with the previous bias reads
+   1.02 %, and with the settle bench before its shorter runs 1.007 %, so
+   neither change is the cause. The cause has not been found, and the two
+   crossings stand open.
+
 6. Verification flow
 --------------------
 
@@ -335,6 +344,22 @@ that showed them.
 6.5 Capacitor order from run to run
    Magic writes the coupling capacitors in a different order on each run,
    so the script sorts them and the netlist is the same byte for byte.
+
+6.6 CI over its time aim
+   The clean-clone CI run took about 35 minutes on 8 cores against the
+   30-minute aim. The sign-off runs its benches in the order of the limit
+   rows, so the two settle runs of about 700 s start last and set the end,
+   after 46 ring runs. The ring bench now prints every 0.25 ns instead of
+   every 0.1 ns, which cut one run from 136 s to 96 s and moved the fs/6
+   error at tt from 0.4850 % to 0.4848 % (standalone ngspice on the
+   extracted resonator). A 0.5 ns step moved it by 0.012 points and was not
+   taken. Each settle run now stops half a cycle after its last measured
+   edge, and its figures at ss_cold did not change (0.2168 %). A start-up
+   run ending at 72 cycles instead of 100 gave the same counts, but OTA1
+   was still 11.3 mV off VCM at its end (tt), against 9.0 mV after 100
+   cycles, so the start-up bench keeps its 100 cycles. A 0.2 ns
+   step or a relative tolerance of 1e-4 in the settle bench gave the same
+   figures within 0.008 points but no clear speed-up, so neither was taken.
 
 7. Layout
 ---------

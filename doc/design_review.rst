@@ -140,7 +140,7 @@ were run.
      - ota bench, gain_db taken as the lowest DC gain over balanced outputs
        and +-0.36 V per side, every corner. The mod bench prints
        x1_side_v and w_side_v.
-     - Met at the three corners, open at one crossing. With the gain-boosted NMOS cascodes the lowest gain over the range is 75.6 dB (tt), 74.1 dB (ss_cold) and 76.5 dB (ff_hot) on the extracted OTA, above the 66 dB target. At ff 85 C 1.7 V the edge gain is 59.0 dB and at ss 85 C 1.7 V 62.7 dB (make crossings, schematic). The mod bench reads up to 0.33 V per side on x1 and 0.35 V on w at fs/6 (extracted).
+     - Met at the three corners, open at one crossing. With the gain-boosted NMOS cascodes the lowest gain over the range is 75.6 dB (tt), 74.1 dB (ss_cold) and 76.5 dB (ff_hot) on the extracted OTA, above the 66 dB target. At ff 85 C 1.7 V the edge gain is 59.0 dB and at ss 85 C 1.7 V 62.8 dB (make crossings, schematic). The mod bench reads up to 0.33 V per side on x1 and 0.35 V on w at fs/6 (extracted).
    * - R13
      - The adder between the fall of PH2 and its reset (Cf alone) had
        52.1 degrees at ff_hot, and OTA1 and OTA2 in the non-overlap gaps
@@ -150,7 +150,7 @@ were run.
        network keeps 55 degrees with margin.
      - ota bench, one line for the adder hold network and one for each OTA
        in the gaps, in ota_pm and cmfb_pm at every corner.
-     - Met. The ota bench measures the adder hold network and each OTA in the gaps, and the worst network keeps 65.8 degrees (ss_cold, extracted OTA).
+     - Met. The ota bench measures the adder hold network and each OTA in the gaps, and the worst network keeps 66.7 degrees (ss_cold, extracted OTA).
    * - R14
      - INT1 in PH2 at fs/4 read 0.49 % at ss_cold against 0.5 %, and the
        C1 path switches alone gave 0.52 ns of RC.
@@ -159,7 +159,7 @@ were run.
        virtual-ground switches on each C1 half, and at most 0.25 % on the
        schematic before the core is drawn.
      - settle row at ss_cold, schematic and then extracted.
-     - Met. The settle row reads 0.069 % on the schematic and 0.21 % on the extracted resonator (worst at ss_cold, fs/4), against the 0.25 % target on the schematic. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures.
+     - Met at the three corners, open at two crossings. The settle row read 0.069 % on the schematic before the bias trim, and reads 0.22 % on the extracted resonator (worst at ss_cold, fs/4), against the 0.25 % target on the schematic. INT2 reads 0.70 % at ss 85 C 1.7 V and 1.01 % at ff 85 C 1.7 V (make crossings, schematic), with the cause not found. Each C1 half has six VCM transmission gates and four virtual-ground switches, about 0.18 ns of RC from the make ron figures.
    * - R15
      - The settle bench held VALID static and stepped INT1 in PH2 with the
        A1 charge alone, so it missed the loop's largest transfer
@@ -178,7 +178,7 @@ were run.
      - The CMFB reference comes from a replica of the OTA's own current
        balance.
      - startup row at every corner.
-     - Partly met. The start-up row reads 16 to 25 cycles (extracted). The final common-mode error is 2.9 mV (tt) and 0.9 mV (ff_hot) but 11.6 mV on OTA1 at ss_cold, over the 10 mV target. At ff 85 C and 1.7 V the x1 common mode sits 23 to 26 mV off VCM in the settle bench (make crossings, schematic). Both are open.
+     - Met. The start-up row reads 25 to 39 cycles (extracted), and after 100 cycles the common mode is at most 9.0 mV off VCM (tt), 5.4 mV (ss_cold) and 6.6 mV (ff_hot), inside the 10 mV target, with the replica at 1/16 and 12 tail fingers. In the settle bench at the crossings the outputs sit 5 to 15 mV off VCM before the steps (make crossings, schematic).
    * - R17
      - OTA2 in hold at ff_hot overshot a 10 fF step by 12.4 %.
      - minor

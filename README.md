@@ -35,31 +35,31 @@ The bias, clock generator, quantizer and gates stay schematic, with
 estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
 DRC, LVS and ringing row. The table below gives the worst value of every
 row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
-mismatch rows) from `signoff run signoff/venbpsd.toml` on the committed
-sources. The venbpsd datasheet (section 5) gives the per-corner values.
+mismatch rows) from `signoff sim` of each bench of
+`signoff/venbpsd.toml` on the committed sources. The venbpsd datasheet (section 5) gives the per-corner values.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | Notch error from fs/6, typical (mod) | at most 0.7 % | 0.48 % | tt | extracted |
 | Notch error from fs/4, typical (mod) | at most 0.7 % | 0.06 % | tt | extracted |
 | Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
-| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.45 % | ff_hot | extracted |
+| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.43 % | ff_hot | extracted |
 | -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.11 dB | ff_hot | extracted |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.10 dB | tt | extracted |
-| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | tt | extracted |
-| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.45 % | ff_hot | extracted |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.16 dB | tt | extracted |
+| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.48 % | tt, ss_cold | extracted |
+| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.44 % | ff_hot | extracted |
 | Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.54 % | tt | extracted |
-| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.14 % | tt | extracted |
-| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | tt | extracted |
+| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.13 % | tt | extracted |
+| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.48 % | tt, ss_cold | extracted |
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
-| Differential phase margin, worst network (ota) | at least 55 deg | 65.8 deg | ss_cold | extracted |
-| Common-mode loop phase margin (ota) | at least 45 deg | 64.4 deg | tt | extracted |
-| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.21 % | ss_cold, fs/4 | extracted |
-| Power, supply and references (mod) | at most 9 mW | 9.06 mW, missed | tt | extracted |
-| Start-up to OTA common mode within 20 mV | at most 64 cycles | 25 cycles | ss_cold | extracted |
+| Differential phase margin, worst network (ota) | at least 55 deg | 66.7 deg | ss_cold | extracted |
+| Common-mode loop phase margin (ota) | at least 45 deg | 65.2 deg | tt | extracted |
+| Integrator settling, largest transfers (settle) | at most 0.5 % | 0.22 % | ss_cold, fs/4 | extracted |
+| Power, supply and references (mod) | at most 9 mW | 8.88 mW | tt | extracted |
+| Start-up to OTA common mode within 20 mV | at most 64 cycles | 39 cycles | ss_cold | extracted |
 
-The power row is missed by 0.06 mW on the extracted core (8.65 mW on the
-schematic) and stands in `signoff/pending`. The model, SNDR,
+The 20-sample rows are samples 1 to 20 of `make mismatch`, whose 200
+samples for each range reach 0.551 % (fs/6) and 0.135 % (fs/4). The model, SNDR,
 dynamic-range, IM3, logic and flow rows have no bench yet. Rows not yet
 met, and parts not yet built, are listed in `signoff/pending`.
 
