@@ -360,6 +360,11 @@ that showed them.
    cycles, so the start-up bench keeps its 100 cycles. A 0.2 ns
    step or a relative tolerance of 1e-4 in the settle bench gave the same
    figures within 0.008 points but no clear speed-up, so neither was taken.
+   The next clean-clone CI run still took about 41 minutes. With eight runs
+   in parallel each mod run took 780 to 840 s and each ring run about
+   100 s, while a settle run that ran nearly alone took 259 s, so the runs
+   are limited by the shared machine rather than by their step counts. The
+   30-minute aim is not met.
 
 7. Layout
 ---------
