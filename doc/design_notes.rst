@@ -289,8 +289,9 @@ that showed them.
    open at this point. The VBP branch now carries 60 uA and the replica
    copies the OTA at 1/16, which saves 0.19 mW of bias current. Power reads
    8.88 mW at tt (signoff sim of the mod bench, drawn resonator and OTA).
-   Start-up at ss_cold takes 39 cycles instead of 25, because the smaller
-   branches charge the large PMOS gate loads more slowly.
+   Start-up at ss_cold takes 39 cycles instead of 25 (startup bench,
+   extracted). The smaller branches charge the same PMOS gate loads, but
+   the slower start was not traced node by node.
 
 5.24 Narrow fingers in the 1/16 replica
    The first 1/16 replica kept 23 fingers on its tail half, 5 um each,

@@ -58,7 +58,7 @@ N 20 430 20 500 {lab=VSS}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {VBP: 60 uA through a copy} 140 -560 0 0 0.2 0.2 {}
 T {of a top source and its cascode} 140 -540 0 0 0.2 0.2 {}
-T {260/2, the OTA top source over 3.7} 240 -440 0 0 0.2 0.2 {}
+T {260/2, the OTA top source over 3.7} 240 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M2
 L=2
 W=260
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 220 -420 2 0 {name=l6 sig_type=std_logic lab=VDD}
 N 220 -390 220 -360 {lab=PBX}
 N 220 -360 220 -330 {lab=PBX}
 C {devices/lab_pin.sym} 220 -360 2 0 {name=l7 sig_type=std_logic lab=PBX}
-T {260/2, cascode at its density} 240 -320 0 0 0.2 0.2 {}
+T {260/2, cascode at its density} 275 -352 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M3
 L=2
 W=260
@@ -117,9 +117,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 180 400 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 220 400 2 0 {name=l12 sig_type=std_logic lab=VSS}
 N 220 430 220 500 {lab=VSS}
-T {VBPC: 60 uA, low-voltage cascode bias, charges the cascode gates at start-up} 380 -600 0 0 0.2 0.2 {}
-T {14/2 in triode sets 0.22 V} 440 -440 0 0 0.2 0.2 {}
-T {on the top sources} 440 -420 0 0 0.2 0.2 {}
+T {VBPC: 60 uA, low-voltage cascode bias, charges the cascode gates at start-up} 380 -580 0 0 0.2 0.2 {}
+T {14/2 in triode sets 0.22 V} 440 -490 0 0 0.2 0.2 {}
+T {on the top sources} 440 -474 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M5
 L=2
 W=28
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 420 -420 2 0 {name=l14 sig_type=std_logic lab=VDD}
 N 420 -390 420 -360 {lab=PTX}
 N 420 -360 420 -330 {lab=PTX}
 C {devices/lab_pin.sym} 420 -360 2 0 {name=l15 sig_type=std_logic lab=PTX}
-T {260/2, cascode density} 440 -320 0 0 0.2 0.2 {}
+T {260/2, cascode density} 475 -352 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M6
 L=2
 W=260
@@ -178,8 +178,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 400 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l20 sig_type=std_logic lab=VSS}
 N 420 430 420 500 {lab=VSS}
-T {NCB: 30 uA, gate of the replica cascode} 580 -600 0 0 0.2 0.2 {}
-T {130/2, cascode density} 640 -440 0 0 0.2 0.2 {}
+T {NCB: 30 uA, gate of the replica cascode} 580 -620 0 0 0.2 0.2 {}
+T {130/2, cascode density} 640 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M8
 L=2
 W=130
@@ -239,9 +239,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=NCB}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
 N 620 330 620 500 {lab=VSS}
-T {VBN: half of the OTA at 1/16, diode at the output} 780 -640 0 0 0.2 0.2 {}
-T {every device at its own density and drain voltage,} 780 -620 0 0 0.2 0.2 {}
-T {so CMC balances at VBN; 38 uA charges the sink gates} 780 -600 0 0 0.2 0.2 {}
+T {VBN: half of the OTA at 1/16, diode at the output} 780 -700 0 0 0.2 0.2 {}
+T {every device at its own density and drain voltage,} 780 -684 0 0 0.2 0.2 {}
+T {so CMC balances at VBN; 38 uA charges the sink gates} 780 -668 0 0 0.2 0.2 {}
 T {top 60/2} 720 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -420 0 0 {name=M11
 L=2
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 920 -420 2 0 {name=l53 sig_type=std_logic lab=VDD}
 N 920 -390 920 -360 {lab=TRX}
 N 920 -360 920 -330 {lab=TRX}
 C {devices/lab_pin.sym} 920 -360 2 0 {name=l54 sig_type=std_logic lab=TRX}
-T {input device 40/0.35 at VCMI} 940 -320 0 0 0.2 0.2 {}
+T {input device 40/0.35 at VCMI} 975 -352 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=M18
 L=0.35
 W=40
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 920 300 2 0 {name=l51 sig_type=std_logic lab=VSS}
 N 820 225 920 225 {lab=VBNC}
 N 920 225 920 270 {lab=VBNC}
 N 920 330 920 500 {lab=VSS}
-T {VCMI: 20 uA into 20 kohm, near 0.4 V} 980 -600 0 0 0.2 0.2 {}
+T {VCMI: 20 uA into 20 kohm, near 0.4 V} 980 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -420 0 0 {name=M15
 L=2
 W=88
