@@ -10,6 +10,7 @@ set work      [file join $root build model_work tests]
 
 source [file join $root tcl measure.tcl]
 source [file join $root tcl model_run.tcl]
+source [file join $root tcl model_figures.tcl]
 
 # Tests known to fail, by name, with the reason
 set listed_misses {}

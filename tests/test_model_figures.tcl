@@ -2,8 +2,6 @@
 # test_model_figures.tcl: SNDR, DR, IM3, ringing and the parameter file
 # ===========================================================================
 
-source [file join $root tcl model_figures.tcl]
-
 set band_fs [expr {200e3 / 30e6}]
 
 # Seeded Gaussian samples by Box-Muller
