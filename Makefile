@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout pex plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch clean
+.PHONY: all netlists layout pex plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
 
 all: netlists
 
@@ -117,6 +117,17 @@ mismatch: netlists pex
 	signoff sim $(CONFIG) ring --corner tt --samples 200 -j $(JOBS) --out build/mismatch/ring \
 	  | tee build/mismatch/ring.log
 	tclsh benches/spread.tcl build/mismatch/ring/spec/values.csv | tee build/mismatch/spread.txt
+
+# ---------------------------------------------------------------- model
+# figures of the real-number model from one parameter file
+PARAMS ?= tests/cases/model_params_tt.txt
+
+model-figures:
+	tclsh benches/model_figures.tcl $(PARAMS)
+
+# SNDR over 16 tone placements per range, 65,536 points each
+placements:
+	tclsh benches/placements.tcl $(PARAMS)
 
 clean:
 	rm -rf build

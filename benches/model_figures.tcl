@@ -27,10 +27,12 @@ if {[llength $argv] == 1} {
     puts stderr "no parameter file given and SIGNOFF_DIR is not set"
     exit 2
 }
+# one work folder per run, so that runs side by side never share files
+set tag [file rootname [file tail $path]][expr {$ideal ? "_ideal" : ""}]_[pid]
 if {[info exists env(SIGNOFF_DIR)]} {
-    set work [file join $env(SIGNOFF_DIR) model_work]
+    set work [file join $env(SIGNOFF_DIR) model_work $tag]
 } else {
-    set work [file join $root build model_figures]
+    set work [file join $root build model_figures $tag]
 }
 
 set start [clock milliseconds]
@@ -60,6 +62,7 @@ foreach range {0 1} tag {fs6 fs4} {
               [join $figures::dr_levels /]]
 }
 
+file delete -force $work
 puts [format "model runs took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 puts [format "ring_err_pct = %.4f" $ring_error]
 puts [format "sndr_fs6_db = %.2f" $sndr(fs6)]

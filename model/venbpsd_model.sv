@@ -27,7 +27,7 @@ module venbpsd_model (
 
   localparam real FULL_SCALE = 1.0;    // volts differential per FS of u
   localparam real ADDER_X1   = 0.7;    // adder x1 branch over Cf, 7 of 10 units
-  localparam real E          = 2.718281828459045;
+  localparam real E          = 2.718281828459045;  // E ** x runs in vvp itself, $exp through VPI
   localparam real PI         = 3.14159265358979323846;
 
   // ------------------------------------------------------------------ networks
@@ -66,7 +66,6 @@ module venbpsd_model (
   real w;          // INT2 output, FS
   real v;          // adder output, FS
   int  y;          // quantizer decision, +1 or -1
-  bit  running;    // integrators released in the last PH1
 
   // ===========================================================================
   // Parameter plusargs
@@ -262,10 +261,9 @@ module venbpsd_model (
       u = u + noise_rms * gaussian();
 
     if (!RST_N) begin
-      x1      = 0.0;
-      w       = 0.0;
-      running = 0;
-    end else if (running) begin
+      x1 = 0.0;
+      w  = 0.0;
+    end else begin
       x1 = transfer(x1, -(RANGE ? c1_r1 : c1_r0) * w,
                     RANGE ? INT1_PH2_R1 : INT1_PH2_R0, k, t_ph2);
     end
@@ -280,13 +278,11 @@ module venbpsd_model (
   // INT1 takes A0 u - B0 y
   always @(negedge CLK) begin
     if (!RST_N) begin
-      x1      = 0.0;
-      w       = 0.0;
-      running = 0;
+      x1 = 0.0;
+      w  = 0.0;
     end else begin
       w  = transfer(w, c0 * x1_sampled + a1 * u - b1 * y, RANGE ? INT2_PH1_R1 : INT2_PH1_R0, k, t_ph1);
       x1 = transfer(x1, a0 * u - b0 * y, INT1_PH1, k, t_ph1);
-      running = 1;
     end
   end
 
