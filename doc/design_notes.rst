@@ -367,6 +367,14 @@ that showed them.
    are limited by the shared machine rather than by their step counts. The
    30-minute aim is not met.
 
+6.7 Step transient through inductor bias loops
+   The OTA block run of the model first closed its DC bias loops through
+   1e12 H, as the ota bench does for its AC runs. Its short step transient
+   stopped at 0.4 ps on a vanishing time step (tt, extracted OTA). The
+   loops now close through noiseless 1 Tohm resistors, which load the
+   virtual grounds by 0.02 % at 1 kHz and hold their charge through the
+   14 ns step.
+
 7. Layout
 ---------
 
