@@ -3,10 +3,12 @@
 * ---------------------------------------------------------------------------
 * Included by the wrapper decks of tcl/blocks.tcl, which set the network and
 * add the analyses. The differential loop is broken by double injection at
-* the OTA inputs as in ota.sp. DC paths close through noiseless 1 Tohm
-* resistors rather than inductors, because a transient with 1e12 H in the
-* loops stops on a vanishing time step. At 1 kHz they load the 0.5 pF
-* nodes by 0.02 %, and over a 14 ns step they hold their charge.
+* the OTA inputs as in ota.sp. Its DC paths close through noiseless 1 Tohm
+* resistors rather than 1e12 H, because a transient with the inductors
+* there stops on a vanishing time step. At 1 kHz the resistors load the
+* 0.5 pF nodes by 0.02 %, and over a 14 ns step they hold their charge.
+* The CMFB control node keeps its inductor, since a CMFB switch holds that
+* node at DC and would win against a resistor.
 
 * ================================================================ network
 .param u     = 53f
@@ -54,7 +56,7 @@ bfb     fb 0 v = v(vcmi) - 0.15*tanh(66.7*(v(outp) - v(outn) - vod))
 rfa     fa yn 1e12 noisy=0
 rfb     fb yp 1e12 noisy=0
 bdm     dm 0 v = v(vbn) + 20*((v(outp) + v(outn))/2 - v(vcm))
-rdm     dm xd.cmc 1e12 noisy=0
+ldm     dm xd.cmc 1e12
 
 * ---------------------------------------------------------------- unit capacitor probe
 xunit   cu 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5

@@ -370,110 +370,11 @@ that showed them.
 6.7 Step transient through inductor bias loops
    The OTA block run of the model first closed its DC bias loops through
    1e12 H, as the ota bench does for its AC runs. Its short step transient
-   stopped at 0.4 ps on a vanishing time step (tt, extracted OTA). The
-   loops now close through noiseless 1 Tohm resistors, which load the
-   virtual grounds by 0.02 % at 1 kHz and hold their charge through the
-   14 ns step.
-
-7. Layout
----------
-
-7.1 Sparse first floorplan
-   The first drawn resonator placed every branch in its own column and
-   routed the cross-block nets through two metal4 channels. It passed DRC
-   and LVS, but covered 477,860 um2, and the extracted X1P and wp carried
-   353 fF and 371 fF of wiring (about 90 fF of it P-to-N coupling) against
-   the 40 fF estimate. OTA1 in PH2 and OTA2 in PH1 were left about 1 %
-   unsettled, and the extracted ring read 2.36 % (fs/4, tt), 3.36 % (fs/4,
-   ss_cold) and 0.87 % (fs/6, ss_cold) against 0.7 % (signoff run of the
-   resonator configuration). The core was replanned with each OTA beside
-   its own array and the C0 and C1 switches between the two arrays.
-
-7.2 Cells extended on disk
-   Magic loads a cell that already exists as a .mag file and paints over
-   it, so a second run of the script doubled every shape. The script
-   deletes its own .mag, .ext and .gds files first.
-
-7.3 MIM spacing
-   capm.11 keeps other metal3 1.34 um from a MIM plate. That sets the
-   8.1 um unit pitch and how far the top-plate stubs step off the plate.
-
-7.4 Merged metal2 rails
-   Metal2 rails of two switch columns merged inside a shared bus strip and
-   shorted PH1 to PH2DB and VDD to VSS (LVS). Each bus strip is now fed
-   from one side only.
-
-7.5 Via enclosure in the OTA
-   Metal1 drops and gate risers ended flush with via1 (via.5a and Magic's
-   metal1-over-via1 rule, about 10,000 errors), and the metal2 stubs of the
-   tap rings ended 0.02 um past via1 (m2.5). Both now extend past the via.
-
-7.6 Latch-up tap distance
-   A shared ring around device rows longer than 120 um had taps only at
-   the row ends (LU.2, LU.3). Tap straps now cross each ring between rows.
-
-7.7 Input-pair well on TAIL
-   The input pair's n-well is tied to TAIL, so its capacitance to the
-   substrate lands on TAIL. A well spanning the whole block width gave
-   1186 fF on TAIL. The well was shrunk to its row, and the L = 1 and
-   L = 2 devices were drawn as 20 um fingers, which took TAIL to 798 fF and
-   OUTP to 262 fF (extracted OTA cell).
-
-7.8 Via2 enclosure at track ends
-   Metal2 tracks ended 0.15 um past the trunk via2, which broke KLayout
-   via2.5 (54 errors) and Magic via2.4a (218 errors). Metal2 now runs
-   0.3 um past every end via.
-
-7.9 Top-plate coupling inside a row
-   With the two top-plate tracks of a row 1.6 um apart, g1a and g1b coupled
-   by 52 fF and ra0p and ra0n by 52 fF. Moving the tracks to +-4.4 um on
-   metal4 stubs cut these to 25 and 28 fF.
-
-7.10 Drawn OTA against its schematic
-   The first merge of the drawn OTA failed LVS on sizes (an input pair of
-   280/0.7 um against 240/0.6 um). Later, a 300/1 um sink drawn in pairs of
-   20 um fingers came out at 280 um, and 30 um fingers broke the latch-up
-   tap distance (LU.2). The sink is now 20 fingers of 15 um in both the
-   schematic and the layout.
-
-7.11 Extracted ringing error of the banded floorplan
-   The banded floorplan (OTA1, INT1 array, switch rows, INT2 array, OTA2)
-   halved the wiring on X1 and w, but the extracted ring still reads 2.2 to
-   2.9 % at fs/4 and 0.9 to 1.1 % at fs/6 (signoff run of the resonator
-   configuration). X1 and w carry 315 to 330 fF, of which about 183 fF is
-   inside the OTA cell, and each C1 bottom plate carries 180 to 200 fF,
-   because the C1 VCM switches sit in rows 0, 2 and 7 and their trunks run
-   most of the array height. The coupling between the virtual grounds and
-   the outputs that would change the ratios is small (5 to 9 fF across the
-   halves). With a settling time constant of about 2.3 ns on the schematic,
-   the added load leaves INT2 in PH1 and INT1 in PH2 unsettled by over
-   1 %. The fix is a faster OTA and the C0 and C1 switches placed in the
-   rows of their own capacitors, and it is open.
-
-7.12 Virtual-ground wiring of the wide input pair
-   The first redraw of the boosted OTA raised the wiring on the virtual
-   grounds to 210 to 224 fF, because 64 gate fingers per side need longer
-   gate rails (INP and INN inside the OTA went from 61 to 81 fF). The rows
-   now sit against the east ring, the input gate rails are 1.5 um apart,
-   and the input row lies next to the NMOS rows so its pads meet the
-   integrating-capacitor rows. g1a and g1b are back at 189 and 207 fF.
-
-7.13 Folding-node rails across a shared row
-   With the booster PMOS in the input pair's row, the folding-node rails
-   spanned the whole row and each folding node carried 194 fF, because the
-   row procedure gave a net's rails under and over a row one common span.
-   Separate spans and short inner trunks bring it to 181 fF.
-
-7.14 Bottom-plate tracks under the other side
-   Each row's bottom-plate tracks ran under the other net's plates, which
-   coupled X1P to X1N by 25 to 31 fF and lc1fp to lc1sp by about 20 fF.
-   The tracks now run 3.3 um off the row centre, reached through metal3
-   tabs, and the end dummies tie to a VSS trunk on their own side. The C1
-   bottom plates fell from 211 to 224 fF to 187 to 200 fF, and the C0
-   bottom plates from 162 to 168 fF to 122 to 125 fF.
-
-7.15 Planted layout fault after a band move
-   Moving the C0 and C1 switches into the bands of their capacitor rows
-   changed the band table, and the patch of the planted layout fault no
-   longer applied. It was made again against the new table, and LVS still
-   catches it.
+   stopped at 0.4 ps on a vanishing time step (tt, extracted OTA). With
+   all three loops through 1 Tohm resistors instead, the CMFB switch that
+   is on in the chosen phase held the CMFB control node, the output common
+   mode settled at 0.864 V instead of VCM, and the gain at 0.36 V per side
+   read 1.2 dB above the ota bench (76.8 against 75.6 dB at tt). The
+   differential loops now close through noiseless 1 Tohm resistors, and the
+   common-mode loop keeps its inductor. The transient then runs, and the
+   gain reads 75.64 dB.

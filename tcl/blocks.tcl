@@ -534,6 +534,15 @@ proc blocks::branches {resonator adder unit} {
     return $result
 }
 
+# Branches as whole units alone, for the nominal coefficients
+proc blocks::unit_branches {unit} {
+    set result [dict create]
+    foreach {name count} {ci1 10 ca0 4 c1f 10 c1 20 ci2 10 cc0 10 ca1 2 cf3 10 cu3 3 cx3 7} {
+        dict set result $name [expr {$count * $unit}]
+    }
+    return $result
+}
+
 # Loop coefficients from branch capacitances and the state scale k
 proc blocks::coefficients {branches k} {
     dict with branches {
@@ -1081,6 +1090,9 @@ proc blocks::run_corner {{output stdout}} {
     lappend times ota $seconds
 
     # capacitors
+    # The ratios are read from the extracted netlist rather than simulated,
+    # so they hold no finite-gain error, which the model adds on its own
+    # from the gain and feedback factors.
     set branches [branches [read_capacitors $netlist resonator] \
         [read_capacitors [file join $root spice adder.spice] adder] $unit]
     set values [dict merge $values [coefficients $branches $k]]
@@ -1120,6 +1132,11 @@ proc blocks::run_corner {{output stdout}} {
         say $channel "branch capacitance (fF, mean of both sides)"
         dict for {name value} $branches {
             say $channel [format "  %-6s %9.2f" $name [expr {$value * 1e15}]]
+        }
+        say $channel "coefficients, extracted and from unit counts"
+        set nominal [coefficients [unit_branches $unit] $k]
+        foreach name {a0 b0 a1 b1 a2 c0 c1_r0 c1_r1} {
+            say $channel [format "  %-6s %9.5f %9.5f" $name [dict get $values $name] [dict get $nominal $name]]
         }
         say $channel "noise per branch, referred to the input, per sample (estimate)"
         foreach line $lines {

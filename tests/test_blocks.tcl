@@ -232,6 +232,10 @@ test coefficients_from_units {
                              a2 1.017985 c0 1.0 c1_r0 1.0 c1_r1 2.0 k 0.421} {
         expect_close $name [dict get $values $name] $expected 1e-5
     }
+    set nominal [blocks::coefficients [blocks::unit_branches 60e-15] 0.421]
+    foreach name {a0 a1 a2 c0 c1_r0 c1_r1} {
+        expect_close "nominal $name" [dict get $nominal $name] [dict get $values $name] 1e-9
+    }
     # 1 % more C0 moves c0 alone
     set values [blocks::coefficients [unit_branches 1.01] 0.421]
     expect_close "c0 high" [dict get $values c0] 1.01 1e-9
