@@ -749,6 +749,7 @@ proc blocks::run_folder {name} {
 proc blocks::ota_control {} {
     variable networks
     variable v_edge
+    variable clip_levels
     set text {
 * DC gain, balanced and at the output edge each way
 setplot const
@@ -803,7 +804,6 @@ end
 alter via acmag = 0
 alter vib acmag = 0
 }
-    variable clip_levels
     set assignments {}
     set index 0
     foreach level $clip_levels {
