@@ -1089,8 +1089,7 @@ proc blocks::run_corner {{output stdout}} {
     set values [dict merge $values $ota]
     lappend times ota $seconds
 
-    # capacitors
-    # The ratios are read from the extracted netlist rather than simulated,
+    # The capacitor ratios are read from the extracted netlist, not simulated,
     # so they hold no finite-gain error, which the model adds on its own
     # from the gain and feedback factors.
     set branches [branches [read_capacitors $netlist resonator] \
@@ -1105,11 +1104,13 @@ proc blocks::run_corner {{output stdout}} {
     set values [dict merge $values $comparator]
     lappend times comparator $seconds
 
-    # ringing
+    # ringing, with the post-processing output kept out of stdout, since
+    # signoff would read its err_pct line as a figure of this bench
     foreach range {0 1} {
         lassign [ring_run $range] ring seconds post
         set values [dict merge $values $ring]
         lappend times ring_r$range $seconds
+        say $handle "ring deck at range $range:\n[string trim $post]"
     }
 
     # noise estimate
