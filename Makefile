@@ -125,9 +125,14 @@ PARAMS ?= tests/cases/model_params_tt.txt
 model-figures:
 	tclsh benches/model_figures.tcl $(PARAMS)
 
-# SNDR over 16 tone placements per range, 65,536 points each
-placements:
-	tclsh benches/placements.tcl $(PARAMS)
+# SNDR over 16 tone placements per range, 65,536 points each, with the
+# block figures of a fresh model bench run at ss_cold
+PLACEMENT_PARAMS := build/placements/blocks/spec/model/ss_cold/model_params.txt
+
+placements: netlists pex
+	@mkdir -p build/placements
+	signoff sim $(CONFIG) model --corner ss_cold --out build/placements/blocks > build/placements/blocks.log
+	tclsh benches/placements.tcl $(PLACEMENT_PARAMS) | tee build/placements/placements.txt
 
 clean:
 	rm -rf build

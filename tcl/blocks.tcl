@@ -7,6 +7,9 @@ package require Tcl 8.6
 if {![namespace exists ::measure]} {
     source [file join [file dirname [file normalize [info script]]] measure.tcl]
 }
+if {[info commands ::model::read_params] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] model_params.tcl]
+}
 
 namespace eval blocks {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
@@ -33,17 +36,6 @@ namespace eval blocks {
         adder_ph2    {10 1 0  20e-15 2}
     }
 
-    variable parameter_names {
-        a0 b0 a1 b1 a2 c0 c1_r0 c1_r1 k
-        gain0_db gain_edge_db v_edge swing
-        beta_int1_ph1 beta_int1_ph2_r0 beta_int1_ph2_r1
-        beta_int2_ph1_r0 beta_int2_ph1_r1 beta_adder_ph2
-        fc_int1_ph1 fc_int1_ph2_r0 fc_int1_ph2_r1
-        fc_int2_ph1_r0 fc_int2_ph1_r1 fc_adder_ph2
-        slew_int1_ph1 slew_int1_ph2_r0 slew_int1_ph2_r1
-        slew_int2_ph1_r0 slew_int2_ph1_r1 slew_adder_ph2
-        t_ph1 t_ph2 comp_offset noise_rms ring_r0 ring_r1
-    }
 
     # output level per side for gain_edge_db
     variable v_edge 0.36
@@ -70,7 +62,7 @@ proc blocks::number {text} {
 }
 
 proc blocks::write_params {path header values} {
-    variable parameter_names
+    set parameter_names [model::param_names]
     foreach name [dict keys $values] {
         if {$name ni $parameter_names} {
             error "unknown parameter $name"
@@ -93,47 +85,6 @@ proc blocks::write_params {path header values} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc blocks::read_params {path} {
-    variable parameter_names
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-
-    set values [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path line $number is not 'name value': $line"
-        }
-        lassign $fields name value
-        if {$name ni $parameter_names} {
-            error "$path line $number: unknown parameter $name"
-        }
-        if {[dict exists $values $name]} {
-            error "$path line $number: $name given twice"
-        }
-        if {![number $value]} {
-            error "$path line $number: $name is not a number: $value"
-        }
-        dict set values $name [expr {double($value)}]
-    }
-    foreach name $parameter_names {
-        if {![dict exists $values $name]} {
-            error "$path has no $name"
-        }
-    }
-    return $values
 }
 
 # ===========================================================================
@@ -1144,7 +1095,7 @@ proc blocks::run_corner {{output stdout}} {
             say $channel $line
         }
         say $channel "parameters"
-        foreach name $blocks::parameter_names {
+        foreach name [model::param_names] {
             say $channel [format "  %-18s %.6g" $name [dict get $values $name]]
         }
     }

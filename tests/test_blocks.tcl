@@ -6,32 +6,19 @@ source [file join $root tcl blocks.tcl]
 
 # ---------------------------------------------------------------- parameter file
 test params_read {
-    set values [blocks::read_params [file join $cases blocks_params_tt.txt]]
-    expect_close count [dict size $values] [llength $blocks::parameter_names] 0
-    expect_close c1_r1 [dict get $values c1_r1] 2.0 0
-    expect_close comp_offset [dict get $values comp_offset] -2.5e-4 1e-12
-    expect_close fc_int1_ph1 [dict get $values fc_int1_ph1] 2.0e8 1
-}
-
-test params_bad_files {
-    foreach {name pattern} {
-        unknown   "*unknown parameter speed*"
-        duplicate "*c0 given twice*"
-        missing   "*has no t_ph2*"
-        nan       "*noise_rms is not a number*"
-        garbled   "*not 'name value'*"
-    } {
-        expect_error $name {blocks::read_params [file join $cases blocks_params_$name.txt]} $pattern
-    }
-    expect_error absent {blocks::read_params [file join $cases no_such_file.txt]} "cannot read*"
+    set values [model::read_params [file join $cases model_params_tt.txt]]
+    expect_close count [dict size $values] [llength [model::param_names]] 0
+    expect_close c1_r1 [dict get $values c1_r1] 1.9882 0
+    expect_close comp_offset [dict get $values comp_offset] 2.5e-3 1e-12
+    expect_close fc_int1_ph1 [dict get $values fc_int1_ph1] 1.5e8 1
 }
 
 test params_round_trip {
-    set values [blocks::read_params [file join $cases blocks_params_tt.txt]]
+    set values [model::read_params [file join $cases model_params_tt.txt]]
     set path [file join $work blocks_params.txt]
     blocks::write_params $path "corner tt\nsecond line" $values
-    set again [blocks::read_params $path]
-    foreach name $blocks::parameter_names {
+    set again [model::read_params $path]
+    foreach name [model::param_names] {
         expect_close $name [dict get $again $name] [dict get $values $name] \
             [expr {1e-7 * abs([dict get $values $name])}]
     }
@@ -44,7 +31,7 @@ test params_round_trip {
 }
 
 test params_writer_refuses {
-    set values [blocks::read_params [file join $cases blocks_params_tt.txt]]
+    set values [model::read_params [file join $cases model_params_tt.txt]]
     set path [file join $work blocks_params_bad.txt]
     expect_error unknown {blocks::write_params $path tt [dict merge $values {speed 1}]} "*unknown parameter speed*"
     expect_error missing {blocks::write_params $path tt [dict remove $values ring_r1]} "*ring_r1 has no value*"
