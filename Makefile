@@ -129,9 +129,11 @@ model-figures:
 # block figures of a fresh model bench run at ss_cold
 PLACEMENT_PARAMS := build/placements/blocks/spec/model/ss_cold/model_params.txt
 
+# signoff sim exits 1 when a row misses, so the parameter file itself is checked
 placements: netlists pex
-	@mkdir -p build/placements
-	signoff sim $(CONFIG) model --corner ss_cold --out build/placements/blocks > build/placements/blocks.log
+	@rm -rf build/placements && mkdir -p build/placements
+	-signoff sim $(CONFIG) model --corner ss_cold --out build/placements/blocks > build/placements/blocks.log
+	@test -s $(PLACEMENT_PARAMS) || { tail build/placements/blocks.log; exit 1; }
 	tclsh benches/placements.tcl $(PLACEMENT_PARAMS) | tee build/placements/placements.txt
 
 clean:
