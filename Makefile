@@ -53,9 +53,11 @@ plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
 
 # ---------------------------------------------------------------- main job
-# the whole modulator at the typical corner, both ranges
-sim: netlists
-	signoff sim $(CONFIG) mod --corner tt
+# the whole modulator at the typical corner, both ranges side by side
+sim: pex
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) mod --corner tt -j 2 --out build/sim || exit 1; \
+	echo "make sim: $$(( $$(date +%s) - start )) s wall"
 
 # ---------------------------------------------------------------- tests
 test: test-measure signoff pending

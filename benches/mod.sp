@@ -42,6 +42,7 @@ cdout   dout  0 100f
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
 
 .options reltol=1e-3
+.options klu
 .tran 0.25n {tstop}
 
 .control

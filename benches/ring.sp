@@ -21,7 +21,7 @@
 .param trst    = {9.75*period}
 .param kick    = 12
 .param tkick   = {(kick+0.75)*period}
-.param tstop   = {(kick+48)*period}
+.param tstop   = {(kick+36)*period}
 
 vvdd    vdd   0 {vdd}
 vvrefp  vrefp 0 1.4
@@ -62,6 +62,7 @@ cvon    von 0 20f
 .save v(ph2) v(x1p) v(x1n) v(xdut.wp) v(xdut.wn)
 
 .options reltol=1e-3
+.options klu
 .tran 0.25n {tstop}
 
 .control

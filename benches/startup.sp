@@ -40,6 +40,7 @@ cdout   dout  0 100f
 .save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.vop) v(xdut.von)
 
 .options reltol=1e-3
+.options klu
 .tran 0.1n {tstop} uic
 
 .control
