@@ -149,11 +149,11 @@ The worst value of each row at each corner is given below (extracted).
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.48    0.42     0.41    0.7
+Notch error from fs/6 (%)            0.47    0.42     0.41    0.7
 Notch error from fs/4 (%)            0.06    0.22     0.43    0.7
-Tone error near fs/6 (dB)            0.001   0.079    0.11    1
-Tone error near fs/4 (dB)            0.16    0.097    0.097   1
-Ringing error from fs/6 (%)          0.48    0.48     0.41    0.7
+Tone error near fs/6 (dB)            0.048   0.081    0.11    1
+Tone error near fs/4 (dB)            0.26    0.097    0.097   1
+Ringing error from fs/6 (%)          0.48    0.49     0.41    0.7
 Ringing error from fs/4 (%)          0.06    0.43     0.44    0.7
 Peak OTA swing after the kick (V)    0.09    0.09     0.09
 Peak x1 and w per side, fs/6 (V)     0.32    0.33     0.35
@@ -161,14 +161,17 @@ Integrator settling, worst (%)               0.22             0.5
 Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
 
-Over samples 1 to 20 of ``make mismatch`` at tt the ringing error reaches
-0.54 % (fs/6) and 0.13 % (fs/4), and section 5.4 gives all 200
-samples. On the schematic, before the VBP branch and the bias replica were
-halved (``signoff sim`` of the ring and mod benches at the three corners),
-the same rows read at most 0.29 % (ring) and 0.27 % (notch). The extracted
-fs/6 error is about 0.2 points larger than the schematic one, while the
-fs/4 error is smaller, and the cause has not been found. Power at tt is
-8.74 mW at range 0 and 8.88 mW at range 1.
+The ring, start-up and settle figures and the tt and ss_cold columns of the
+mod rows are from the runs of section 6, with KLU and the shorter ring
+record. The mod figures at ff_hot and the mismatch figures below are from
+the runs before that change. Over samples 1 to 20 of ``make mismatch`` at
+tt the ringing error reaches 0.54 % (fs/6) and 0.13 % (fs/4), and section
+5.4 gives all 200 samples. On the schematic, before the VBP branch and the
+bias replica were halved (``signoff sim`` of the ring and mod benches at
+the three corners), the same rows read at most 0.29 % (ring) and 0.27 %
+(notch). The extracted fs/6 error is about 0.2 points larger than the
+schematic one, while the fs/4 error is smaller, and the cause has not been
+found. Power at tt is 8.74 mW at range 0 and 8.88 mW at range 1.
 
 5.2 OTA
 ~~~~~~~
@@ -308,11 +311,112 @@ corner) is given below against the 0.7 % row.
 ==================  ======  =======  ======
 Range               tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-fs/6 (%)            0.48    0.48     0.41
+fs/6 (%)            0.48    0.49     0.41
 fs/4 (%)            0.06    0.43     0.44
 ==================  ======  =======  ======
 
-6. Open items
+6. CI
+-----
+
+The clean-clone CI (``.ci/run``) runs ``make test``, which signs off
+signoff/venbpsd.toml and signoff/resonator.toml on the extracted resonator
+and OTA. Each CI makes 55 ring runs (6 corner runs, 40 mismatch samples
+and 3 fault runs in venbpsd.toml, and 6 in resonator.toml), 6 mod runs,
+2 settle runs, 3 start-up runs and 3 ota runs. The sign-off starts the runs
+in the order of the rows of the locked limits file, so the ring runs start
+first and the mod runs after them (design notes 6.9).
+
+The ring, mod, settle and start-up decks solve with KLU in place of
+Sparse 1.3, and the ring record ends 36 cycles after the kick instead of 48,
+which leaves 34 cycles to the fit. The CPU time of one run is given below,
+before (commit 6d00e15) and after (commit d29d1fd) these changes. Each is
+the user and system time of ``signoff sim BENCH --corner C -j 1`` over both
+ranges (ngspice, post-processing and the set-up of the run), divided by the
+runs. The mod runs at ff_hot were not measured and are charged at the
+ss_cold time, and the ota deck is unchanged and was measured before only.
+
+=======  ===============  ====  ==========  =========  =========  =========
+Bench    Corner           Runs  Before (s)  After (s)  Total (s)  Total (s)
+                                                       before     after
+=======  ===============  ====  ==========  =========  =========  =========
+ring     tt               45    96.6        59.4       4348       2671
+ring     ss_cold          5     95.6        65.0       478        325
+ring     ff_hot           5     98.0        56.7       490        284
+mod      tt               2     605.6       359.8      1211       720
+mod      ss_cold, ff_hot  4     627.4       357.9      2510       1432
+settle   ss_cold          2     769.0       527.6      1538       1055
+startup  tt               1     242.7       187.6      243        188
+startup  ss_cold          1     240.1       174.9      240        175
+startup  ff_hot           1     240.5       183.3      240        183
+ota      every corner     3     14 to 16    same       47         47
+All                       69                           11345      7079
+=======  ===============  ====  ==========  =========  =========  =========
+
+The CI total falls by 38 %, short of the half that was aimed for. The runs
+were made on this machine, at most three of them at a time, with 8 cores
+shared with other jobs (load average 2 to 7). One mod run took 341 to
+350 s of wall time after the change, against 565 to 621 s before, a settle
+run 507 to 527 s against about 760 s, a start-up run 152 to 166 s and a
+ring run 45 to 53 s (tt and ss_cold). The settle run is over its aim of a
+quarter of the 30-minute time-out (7.5 minutes) even at this load. It runs
+four transients at a 0.05 ns step over 15 idle cycles each, and fewer idle
+cycles moved its figures (design notes 6.11). Under the eight parallel runs
+of a CI a mod run took 780 to 840 s before (design notes 6.6), and the new
+decks have not been timed under that load.
+
+The figures at the measured corners are given below, before and after
+(``signoff sim``, extracted resonator and OTA).
+
+==============================  =======  ========  ========
+Figure                          Corner   Before    After
+==============================  =======  ========  ========
+Ringing error, fs/6 (%)         tt       0.4848    0.4837
+Ringing error, fs/4 (%)         tt       0.0576    0.0581
+Ringing error, fs/6 (%)         ss_cold  0.4831    0.4861
+Ringing error, fs/4 (%)         ss_cold  0.4276    0.4312
+Ringing error, fs/6 (%)         ff_hot   0.4110    0.4108
+Ringing error, fs/4 (%)         ff_hot   0.4379    0.4378
+Notch error, fs/6 (%)           tt       0.4764    0.4738
+Notch error, fs/4 (%)           tt       0.0619    0.0569
+Tone error, fs/6 (dB)           tt       0.0012    0.0481
+Tone error, fs/4 (dB)           tt       0.1559    0.2585
+Power, fs/6 (mW)                tt       8.740     8.738
+Power, fs/4 (mW)                tt       8.877     8.876
+Notch error, fs/6 (%)           ss_cold  0.4230    0.4225
+Notch error, fs/4 (%)           ss_cold  0.2194    0.2203
+Tone error, fs/6 (dB)           ss_cold  0.0791    0.0813
+Tone error, fs/4 (dB)           ss_cold  0.0967    0.0967
+Settling error, worst (%)       ss_cold  0.2168    0.2168
+Start-up (cycles)               tt       30        30
+Start-up (cycles)               ss_cold  39        39
+Start-up (cycles)               ff_hot   25        25
+==============================  =======  ========  ========
+
+The ringing figures move by at most 0.0036 points. The same cut of the
+record, applied to the KLU runs of mismatch samples 1 and 2 at tt, moves
+them by at most 0.0031 points. With the planted C1 fault
+(c1_bank_missing_unit.patch) the shorter ring bench reads 1.68 % at fs/4
+(tt), so it still catches the fault. The tone and notch figures of the mod
+bench follow its bit stream, which a change of rounding alters. Under
+Sparse with VCM raised by 1 uV they read as with KLU (design notes 6.8).
+The five settling steps of each range agree within 0.0005 points.
+
+Coupling capacitors below a threshold (``ext2spice cthresh``) were dropped
+in a trial and moved the ringing rows, so the extraction keeps every
+capacitor. The rows of that trial are given below (ring bench at tt,
+Sparse 1.3, before the record was cut). The other rows were not run at
+either threshold, because the ring rows had already moved.
+
+==============================  ========  ========  ========
+Row                             0 fF      0.1 fF    0.5 fF
+==============================  ========  ========  ========
+Resonator capacitors            2021      1442      695
+Ringing error, fs/6 (%)         0.4848    0.4909    0.4753
+Ringing error, fs/4 (%)         0.0576    0.0645    0.0334
+CPU time per ring run (s)       96.6      77.9      81.2
+==============================  ========  ========  ========
+
+7. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the

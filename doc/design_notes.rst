@@ -367,6 +367,58 @@ that showed them.
    are limited by the shared machine rather than by their step counts. The
    30-minute aim is not met.
 
+6.7 Small coupling capacitors in the extraction
+   ``ext2spice cthresh 0.1`` dropped 579 of the resonator's 2,021
+   capacitors (24.7 fF in all) and cut a ring run from 97 s to 78 s of
+   CPU time, but the ringing error at tt moved from 0.4848 % to 0.4909 %
+   (fs/6) and from 0.0576 % to 0.0645 % (fs/4). At 0.5 fF the fs/4 error
+   fell to 0.0334 %. Both thresholds move a row by more than a change of
+   solver does, so the extraction keeps every capacitor. Datasheet section
+   6 gives the rows.
+
+6.8 Bit-stream figures under another solver
+   KLU in place of Sparse 1.3 cut a mod run at tt from 606 s to 360 s of
+   CPU time. The tone error moved from 0.0012 to 0.048 dB (fs/6) and from
+   0.156 to 0.259 dB (fs/4), and the notch error by up to 0.005 points.
+   Power moved by 0.002 mW, and the ring, settle and start-up figures,
+   where no decision feeds back, by at most 0.0005 points. The bit streams
+   differ from the first decision after the reset on (112 and 180 of 320
+   bits differ). Both integrators start from zero and the tone starts at
+   zero, so that decision sees an adder output within rounding of zero,
+   and the rest of the stream follows from it. A first check with two deck
+   lines swapped under Sparse gave the same figures to the last digit and
+   showed nothing. Under Sparse with VCM raised by 1 uV, the bit streams
+   at tt were those of KLU bit for bit, with tone errors of 0.0481 and
+   0.2585 dB and notch errors of 0.4735 and 0.0571 %. KLU is kept, and a
+   tone or notch figure of the mod bench is good to about 0.1 dB and
+   0.005 points while the bench leaves its first decision to rounding.
+
+6.9 Run order in the sign-off
+   signoff starts the runs of a configuration in the order of the limit
+   rows that first use them. A trial configuration with three command
+   benches, listed in one order under ``[[bench]]`` and judged by rows in
+   another, ran them in row order under both ``signoff sim`` and ``signoff
+   run``, and a row of the including file ran after the included rows.
+   The locked venbpsd.limits.toml names the ring rows first, so the 46
+   ring runs start before the six mod runs, and neither the bench order
+   nor a row of the project's own file can change that. Starting mod
+   first needs its rows moved ahead in the locked file.
+
+6.10 Shorter reset in the ring bench
+   A ring bench with 6 cycles of reset and the kick at cycle 8, in place
+   of 10 and 12, took 44.5 s of CPU time against 59.4 s, but moved
+   mismatch sample 1 at fs/4 from 0.0563 % to 0.0456 % (tt, KLU on both).
+   Only 0.003 points of that come from the shorter record, so the reset
+   and the kick cycle are kept and only the record after the kick is cut
+   from 48 to 36 cycles.
+
+6.11 Fewer idle cycles in the settle bench
+   With 8 idle cycles in place of 15, a settle run took 330 s of CPU time
+   against 528 s (KLU on both), but the output common mode was still
+   28 mV off VCM before the steps, against 19 mV, and the worst error rose
+   from 0.217 % to 0.306 % (fs/4) and from 0.127 % to 0.229 % (fs/6) at
+   ss_cold. The bench keeps its 15 idle cycles.
+
 7. Layout
 ---------
 

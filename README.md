@@ -36,21 +36,25 @@ estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
 DRC, LVS and ringing row. The table below gives the worst value of every
 row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
 mismatch rows) from `signoff sim` of each bench of
-`signoff/venbpsd.toml` on the committed sources. The venbpsd datasheet (section 5) gives the per-corner values.
+`signoff/venbpsd.toml` on the committed sources. The values follow the KLU
+solver and the shorter ring record of the datasheet (section 6), except
+the mod rows at ff_hot and the mismatch rows, which come from the runs
+before that change. The venbpsd datasheet (section 5) gives the
+per-corner values.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.48 % | tt | extracted |
+| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.47 % | tt | extracted |
 | Notch error from fs/4, typical (mod) | at most 0.7 % | 0.06 % | tt | extracted |
-| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
+| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.47 % | tt | extracted |
 | Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.43 % | ff_hot | extracted |
 | -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.11 dB | ff_hot | extracted |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.16 dB | tt | extracted |
-| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.48 % | tt, ss_cold | extracted |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.26 dB | tt | extracted |
+| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | ss_cold | extracted |
 | Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.44 % | ff_hot | extracted |
 | Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.54 % | tt | extracted |
 | Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.13 % | tt | extracted |
-| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.48 % | tt, ss_cold | extracted |
+| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | ss_cold | extracted |
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
 | Differential phase margin, worst network (ota) | at least 55 deg | 66.7 deg | ss_cold | extracted |
 | Common-mode loop phase margin (ota) | at least 45 deg | 65.2 deg | tt | extracted |
@@ -70,14 +74,16 @@ make sim     # the whole modulator at the typical corner, both ranges: tone, not
 make test    # measurement tests, the drawn core, signoff run on every configuration, signoff/pending
 ```
 
-`make sim` and `make test` build the netlists from the xschem schematics
-first, and `make test` also draws the resonator with `make layout` and
-extracts it with `make pex`. The
-project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen,
-KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU make and `signoff`, the
-project's sign-off command. The last line of `signoff run` is its verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`.
+`make sim` and `make test` build the netlists from the xschem schematics,
+draw the resonator and OTA with `make layout` and extract them with
+`make pex` first. `make sim` runs the two ranges side by side and prints
+the wall time of the two runs. On a fresh clone with an empty HOME, on 8
+cores shared with other simulations, the runs took 381 s and the whole
+`make sim` 396 s. The project needs these tools on PATH: ngspice 45,
+xschem, Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU
+make and `signoff`, the project's sign-off command. The last line of
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Runs outside CI, each recorded in the datasheet, are listed below.
 
