@@ -79,7 +79,7 @@ cvon    von 0 20f
 
 .save v(ph1) v(ph2) v(valid) v(x1p) v(x1n) v(xdut.wp) v(xdut.wn) v(vdd)
 
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-4
 .options klu
 .tran 0.05n {tstop}
 

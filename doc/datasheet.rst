@@ -274,8 +274,8 @@ fs/6       0.486 %  0.023   0.551 %   120
 fs/4       0.069 %  0.029   0.135 %   9
 =========  =======  ======  ========  =====================
 
-Noise is not estimated yet. ngspice devices are silent in transient, so
-no figure above contains thermal noise.
+ngspice devices are silent in transient, so no transistor figure above
+contains thermal noise. Section 6.2 gives the noise estimate.
 
 5.5 Drawn resonator
 ~~~~~~~~~~~~~~~~~~~
@@ -315,25 +315,197 @@ fs/6 (%)            0.48    0.49     0.41
 fs/4 (%)            0.06    0.43     0.44
 ==================  ======  =======  ======
 
-6. CI
+6. Real-number model
+--------------------
+
+The real-number model (model/venbpsd_model.sv, run in Icarus Verilog)
+carries the loop of section 1 with one event per clock edge. Its ports are
+CLK, RANGE, RST_N, the real differential input INP and INN, and Y. At the
+rising edge of CLK, which ends PH2, u = INP - INN is sampled, INT1
+completes its transfer of -C1 w, the adder output settles from its reset
+towards A2 u + x1, and the quantizer decides. At the falling edge, which
+ends PH1, INT2 takes C0 x1 + A1 u - B1 y and INT1 takes A0 u - B0 y. Both
+integrators are held at zero while RST_N is low.
+
+Each transfer is one OTA step in its network. Its static end point solves
+the charge balance at the virtual ground with the network's feedback
+factor beta, in which 1/A rises with the square of the output level from
+the balanced gain to the gain at 0.36 V per side. This gives both the leak
+of the held charge and the loss on the transferred charge. The output then
+settles towards that point with one pole, tau = 1 / (2 pi fc), over the
+phase time, slewing first while the step exceeds the slew rate times tau,
+and is clipped at the swing. The quantizer decides on the adder output
+plus the comparator offset referred through the adder's x1 branch. A
+seeded Gaussian of the estimated input noise is added to u every cycle.
+With no parameter file the model reproduces the loop equations bit for
+bit (model tests on 3,000 cycles of both ranges).
+
+6.1 Parameters
+~~~~~~~~~~~~~~
+
+The model bench (``benches/model.tcl``) runs short block runs at the
+corner being judged through the sign-off header and netlist, writes the
+parameter file, and then runs the model. The OTA runs place the extracted
+OTA with its CMFB in each network of the loop, with the network capacitors
+of the ota bench (AC for the crossover and feedback factor, DC for the gain
+against level and the swing, one 1.44 V step for the slew rate). The
+capacitor coefficients are read from the extracted resonator netlist, as
+the MIM units plus the wiring in parallel with them less the wiring to the
+opposite side. The adder coefficient comes from its unit counts. The phase
+times come from the schematic clock generator loaded as in the modulator,
+the comparator offset from a slow input triangle through the schematic
+quantizer, and the reference ringing from the ring deck on the extracted
+resonator. The values below are from ``signoff sim signoff/venbpsd.toml
+model`` at each corner on the committed sources.
+
+==================  ======  =========  =========  =========  ============
+Parameter           Unit    tt         ss_cold    ff_hot     Block run
+==================  ======  =========  =========  =========  ============
+a0, b0              1       0.9425     0.9435     0.9413     netlist
+a1, b1              1       0.4703     0.4709     0.4695     netlist
+a2                  1       1.0180     1.0180     1.0180     adder units
+c0                  1       0.9919     0.9930     0.9906     netlist
+c1_r0               1       1.0027     1.0024     1.0031     netlist
+c1_r1               1       2.0175     2.0152     2.0202     netlist
+gain0_db            dB      80.26      79.84      80.17      ota dc
+gain_edge_db        dB      75.64      74.10      76.55      ota dc
+swing               V       0.609      0.595      0.575      ota dc
+beta_int1_ph1       1       0.179      0.174      0.182      ota ac
+beta_int1_ph2_r0    1       0.0997     0.0940     0.1015     ota ac
+beta_int1_ph2_r1    1       0.0988     0.0935     0.1001     ota ac
+beta_int2_ph1_r0    1       0.206      0.208      0.200      ota ac
+beta_int2_ph1_r1    1       0.223      0.229      0.215      ota ac
+beta_adder_ph2      1       0.0646     0.0604     0.0677     ota ac
+fc_int1_ph1         MHz     200.0      259.9      153.3      ota ac
+fc_int1_ph2_r0      MHz     97.5       132.4      75.8       ota ac
+fc_int1_ph2_r1      MHz     77.8       104.3      61.8       ota ac
+fc_int2_ph1_r0      MHz     114.9      148.4      89.5       ota ac
+fc_int2_ph1_r1      MHz     91.9       118.5      72.1       ota ac
+fc_adder_ph2        MHz     155.1      211.2      115.8      ota ac
+slew_int1_ph1       V/us    460        483        394        ota step
+slew_int1_ph2_r0    V/us    201        207        191        ota step
+slew_int1_ph2_r1    V/us    199        195        185        ota step
+slew_int2_ph1_r0    V/us    291        310        256        ota step
+slew_int2_ph1_r1    V/us    215        222        197        ota step
+slew_adder_ph2      V/us    380        423        321        ota step
+t_ph1               ns      15.71      15.44      15.89      clock
+t_ph2               ns      15.78      15.46      15.95      clock
+comp_offset         mV      0.0001     0.0000     0.0000     comparator
+noise_rms           mFS     1.78       1.49       2.13       estimate
+ring_r0             fs      0.165860   0.165856   0.165982   ring
+ring_r1             fs      0.249855   0.248922   0.251095   ring
+==================  ======  =========  =========  =========  ============
+
+The state scale k is the 0.421 of the coefficient set. The nominal
+coefficients from unit counts are 0.9501 (a0, b0), 0.4751 (a1, b1), 1.0180
+(a2), 1 (c0, c1_r0) and 2 (c1_r1). The swing is the output per side where
+the DC gain has fallen to 40 dB. The comparator offset is that of the
+mismatch-free schematic on a grid of 0.67 mV per decision, so only its
+bound of 0.33 mV is meaningful. The feedback factors are low because the
+input pair's gate capacitance sits on every virtual ground.
+
+6.2 Noise estimate
+~~~~~~~~~~~~~~~~~~
+
+The noise is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in transient. Each switched branch contributes
+4 kT C / Ci^2 of differential state noise per cycle, each integrating
+network contributes its virtual-ground noise from .noise (OTA and bias,
+1 kHz to 20 GHz) scaled by (Cs / Cf)^2, and every term is referred to the
+input through the linearised loop at the notch centre. The contributions
+at fs/4, the larger range, are given below in 1e-4 FS per sample (model
+bench, extracted capacitors and OTA).
+
+==================  ======  =========  =========
+Source              tt      ss_cold    ff_hot
+==================  ======  =========  =========
+kT/C, A0/B0         3.87    3.18       4.55
+kT/C, C1            8.73    7.17       10.28
+kT/C, C0            8.74    7.17       10.29
+kT/C, A1/B1         3.91    3.21       4.60
+kT/C, adder         0.01    0.00       0.01
+OTA1, PH1           2.72    2.29       3.24
+OTA1, PH2           8.42    7.25       10.17
+OTA2, PH1           7.55    6.37       9.23
+Total               17.84   14.89      21.27
+==================  ======  =========  =========
+
+Taken as white, the totals give -70.7 dBFS (tt), -72.3 dBFS (ss_cold) and
+-69.2 dBFS (ff_hot) in 200 kHz.
+
+6.3 Model rows
+~~~~~~~~~~~~~~
+
+SNDR is taken with a -6 dBFS tone on the first prime bin 30 to 60 kHz above
+the centre, over 16,384 bits after 2,048 settling cycles, with a
+Blackman-Harris window. The signal is the tone's main lobe (4 bins each
+side), and noise and distortion are the rest of the 200 kHz band. Dynamic
+range is the smallest SNDR less input level over -40 to -20 dBFS in 5 dB
+steps, the level where a slope-1 line through the worst point meets 0 dB.
+IM3 takes two -12 dBFS tones on odd bins about 22 kHz apart around the
+centre (65,536 points) and gives the larger third-order product against
+the weaker tone. The model ringing takes the ring bench's stimulus with Y
+held high and no noise, and is fitted as in the ring bench. The figures
+from ``signoff sim signoff/venbpsd.toml model`` at each corner are given
+below (model with extracted-block parameters).
+
+==============================  ======  =======  ======  ==========
+Row (unit)                      tt      ss_cold  ff_hot  Limit
+==============================  ======  =======  ======  ==========
+Model against transistor (%)    0.15    0.42     0.61    0.3
+SNDR at fs/6 (dB)               49.82   49.37    51.12   46
+SNDR at fs/4 (dB)               52.88   51.93    52.28   46
+Dynamic range, fs/6 (dB)        53.99   52.36    53.91   54, stretch
+Dynamic range, fs/4 (dB)        39.99   39.99    60.32   54, stretch
+IM3 at fs/6 (dBc)               -59.65  -64.35   -61.00  -54, stretch
+IM3 at fs/4 (dBc)               -69.70  -68.88   -68.75  -54, stretch
+==============================  ======  =======  ======  ==========
+
+Both SNDR rows are met at every corner. The model ringing agrees with the
+transistors within 0.2 % at fs/6 everywhere and within 0.03 % at fs/4 at
+tt, but misses at fs/4 at ss_cold and ff_hot. There the transistors' fs/4
+ringing moves with temperature through the booster loops, which the
+model's single pole per network does not follow (design notes 8.1), so
+model_ring is open. The dynamic-range stretch rows are missed because idle
+tones below about -30 dBFS keep the SNDR from falling with the level, as
+the ideal loop also shows (40 to 41 dB). The planted bias fault (the VBP
+mirror drawn at the size of its reference) cuts the crossovers and slew
+rates by 2.4 to 3.6 times, and the model bench then reads 22.9 to 43.2 dB
+at fs/4, so sndr_fs4 catches it.
+
+``make placements`` runs the model bench's block runs at ss_cold and then
+the model over 16 prime-bin tone placements per range, 30 to 74 kHz above
+and below the centre, at -6 dBFS with 65,536 points. The lowest SNDR is
+48.58 dB at fs/6 (31.9 kHz below the centre) and 48.59 dB at fs/4 (61.8 kHz
+below), and the highest 54.44 and 56.67 dB.
+
+7. CI
 -----
 
 The clean-clone CI (``.ci/run``) runs ``make test``, which signs off
 signoff/venbpsd.toml and signoff/resonator.toml on the extracted resonator
 and OTA. Each CI makes 55 ring runs (6 corner runs, 40 mismatch samples
 and 3 fault runs in venbpsd.toml, and 6 in resonator.toml), 6 mod runs,
-2 settle runs, 3 start-up runs and 3 ota runs. The sign-off starts the runs
-in the order of the rows of the locked limits file, so the ring runs start
-first and the mod runs after them (design notes 6.9).
+2 settle runs, 3 start-up runs, 3 ota runs and 6 model runs (3 corners
+and 3 runs of the planted bias fault). The sign-off starts the runs in the
+order of the rows of the locked limits file, so the ring runs start first
+and the mod runs after them (design notes 6.9).
 
 The ring, mod, settle and start-up decks solve with KLU in place of
-Sparse 1.3, and the ring record ends 36 cycles after the kick instead of 48,
-which leaves 34 cycles to the fit. The CPU time of one run is given below,
-before (commit 6d00e15) and after (commit d29d1fd) these changes. Each is
-the user and system time of ``signoff sim BENCH --corner C -j 1`` over both
+Sparse 1.3, the ring record ends 36 cycles after the kick instead of 48,
+which leaves 34 cycles to the fit, and the settle deck runs at a relative
+tolerance of 1e-4 instead of 1e-5 (design notes 6.13). The CPU time of one
+run is given below, before (commit 6d00e15) and after these changes. Each
+is the user and system time of ``signoff sim BENCH --corner C`` over both
 ranges (ngspice, post-processing and the set-up of the run), divided by the
-runs. The mod runs at ff_hot were not measured and are charged at the
-ss_cold time, and the ota deck is unchanged and was measured before only.
+runs. The ring, mod and start-up runs were made one bench at a time with
+``-j 1`` (commit d29d1fd). The mod runs at ff_hot were not measured and are
+charged at the ss_cold time, and the ota deck is unchanged and was measured
+before only. The settle runs after the change were made with eight runs
+sharing the machine, where the previous deck took 484 s a run. The model
+bench did not exist before, and its time is the sum of its ngspice runs
+(137 to 153 s) and its model runs (34 to 36 s) from the bench's own log at
+each corner.
 
 =======  ===============  ====  ==========  =========  =========  =========
 Bench    Corner           Runs  Before (s)  After (s)  Total (s)  Total (s)
@@ -344,25 +516,32 @@ ring     ss_cold          5     95.6        65.0       478        325
 ring     ff_hot           5     98.0        56.7       490        284
 mod      tt               2     605.6       359.8      1211       720
 mod      ss_cold, ff_hot  4     627.4       357.9      2510       1432
-settle   ss_cold          2     769.0       527.6      1538       1055
+settle   ss_cold          2     769.0       316        1538       632
 startup  tt               1     242.7       187.6      243        188
 startup  ss_cold          1     240.1       174.9      240        175
 startup  ff_hot           1     240.5       183.3      240        183
 ota      every corner     3     14 to 16    same       47         47
-All                       69                           11345      7079
+model    every corner     6                 about 180             1080
+All                       75                           11345      7737
 =======  ===============  ====  ==========  =========  =========  =========
 
-The CI total falls by 38 %, short of the half that was aimed for. The runs
-were made on this machine, at most three of them at a time, with 8 cores
-shared with other jobs (load average 2 to 7). One mod run took 341 to
-350 s of wall time after the change, against 565 to 621 s before, a settle
-run 507 to 527 s against about 760 s, a start-up run 152 to 166 s and a
-ring run 45 to 53 s (tt and ss_cold). The settle run is over its aim of a
-quarter of the 30-minute time-out (7.5 minutes) even at this load. It runs
-four transients at a 0.05 ns step over 15 idle cycles each, and fewer idle
-cycles moved its figures (design notes 6.11). Under the eight parallel runs
-of a CI a mod run took 780 to 840 s before (design notes 6.6), and the new
-decks have not been timed under that load.
+Without the new model bench the CI total falls by 41 %, to 6657 s, short of
+the half that was aimed for, and with it the total is 68 % of the previous
+one. The other cuts that were tried moved a figure and were not taken: a
+coupling-capacitor threshold in the extraction (below), a shorter ring
+reset (design notes 6.10), fewer settle idle cycles (6.11), 100 ns settle
+holds (6.13), and a maximum time step of 1 or 3 ns in the ring bench,
+which moved the ringing errors at tt by up to 0.008 and 0.089 points for
+20 % and 24 % less CPU time. The ring run spends two thirds of its time
+evaluating the transistor models (the 208 MOSFETs of the extracted
+resonator and those of the adder, bias and clock generator) at about
+12,000 time points. The runs were made on this machine, at most
+three of them at a time unless stated, with 8 cores shared with other
+jobs (load average 2 to 7). One mod run took 341 to 350 s of wall time
+after the change, against 565 to 621 s before, a settle run 340 s with
+eight runs at once, a start-up run 152 to 166 s and a ring run 45 to 53 s
+(tt and ss_cold), each within a quarter of its time-out (10 minutes for
+mod, 7.5 minutes for the others).
 
 The figures at the measured corners are given below, before and after
 (``signoff sim``, extracted resonator and OTA).
@@ -416,17 +595,20 @@ Ringing error, fs/4 (%)         0.0576    0.0645    0.0334
 CPU time per ring run (s)       96.6      77.9      81.2
 ==============================  ========  ========  ========
 
-7. Open items
+8. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the
-pending file of the sign-off configurations. The open rows are the model rows (ringing
-against the transistors, SNDR at both centres), and the logic and flow
-rows, because venbpsd_ctrl is not built. RANGE and RST_N drive the
-resonator's gates directly. The model's non-idealities, the model and logic
-faults, the gain at the swing edge at ff, 85 C, 1.7 V, the INT2 settling
-at both 85 C, 1.7 V crossings, the noise estimate and the substrate tap
-rings around the arrays are also open. Two faults are planted: one unit of the switched C1
-half dropped from both the schematic and the layout, which the fs/4
-ringing row catches, and one switched C1 unit strapped to the wrong virtual
-ground in the layout, which LVS catches.
+pending file of the sign-off configurations. The open rows are the model
+ringing against the transistors (section 6.3), the booster loop margin,
+which the ota bench does not measure yet, and the logic and flow rows,
+because venbpsd_ctrl is not built. RANGE and RST_N drive the resonator's
+gates directly. The logic fault, the gain at the swing edge at ff, 85 C,
+1.7 V, the INT2 settling at both 85 C, 1.7 V crossings, the substrate tap
+rings around the arrays and the plots are also open. The dynamic-range
+stretch rows are printed and missed. Three faults are planted: one unit
+of the switched C1 half dropped from both the schematic and the layout,
+which the fs/4 ringing row catches, one switched C1 unit strapped to the
+wrong virtual ground in the layout, which LVS catches, and the VBP mirror
+of the bias drawn at the size of its reference, which the fs/4 SNDR row
+of the model catches.

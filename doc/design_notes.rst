@@ -431,6 +431,16 @@ that showed them.
    common-mode loop keeps its inductor. The transient then runs, and the
    gain reads 75.64 dB.
 
+6.13 Settle bench tolerance under KLU
+   With KLU, a relative tolerance of 1e-4 in place of 1e-5 cut a settle
+   run from 485 to 316 s of CPU time at ss_cold, with eight runs sharing
+   the machine, and every one of the ten step errors moved by at most
+   0.0003 points (0.2168 % worst at fs/4 against 0.2165 %). The bench
+   now runs at 1e-4. Holding each measured phase 100 ns instead of 300 ns
+   longer moved the errors by up to 0.03 points, because the outputs are
+   still moving 100 ns into the hold, so the 300 ns holds stay. Trapezoidal
+   integration in place of Gear took 9 % less time and was not taken.
+
 7. Layout
 ---------
 
@@ -533,3 +543,34 @@ that showed them.
    changed the band table, and the patch of the planted layout fault no
    longer applied. It was made again against the new table, and LVS still
    catches it.
+
+8. Model
+--------
+
+8.1 Transistor ringing at fs/4 across corners
+   The model bench compares the model's ringing with the ring deck run on
+   the extracted resonator at the same corner. At fs/6 the two agree
+   within 0.19 % at every corner. At fs/4 the transistors ring at
+   0.248922 fs at ss_cold and 0.251095 fs at ff_hot (-0.43 % and +0.44 %),
+   while the model rings at 0.249973 fs and 0.249566 fs, so model_ring
+   reads 0.42 % and 0.61 % against 0.3 %. The model's C0 and C1 come from
+   the extracted capacitors, and its gain, settling and slew lower its
+   fs/4 frequency by 0.22 % at ff_hot (0.250105 fs with them off), the
+   other way from the transistors.
+
+   One-variable runs of the ring bench at fs/4 (extracted) show that the
+   shift follows temperature. At tt the error is -0.28 % at -40 C, -0.06 %
+   at 27 C and +0.20 % at 85 C. At ff it is -0.02 % at 27 C and +0.43 %
+   at 85 C with 1.8 or 1.9 V. At ss and -40 C it is -0.28 % at 1.8 V
+   against -0.43 % at 1.7 V. The pole radius moves with it, above 1 when
+   cold and below 1 when hot. In the fs/4 waveform at tt, x1 steps by a
+   fixed -14.6 mV at every PH2 to PH1 edge and w by a fixed -6.7 mV at
+   every PH1 to PH2 edge, whatever the state, which moves no pole. Loading
+   the four booster outputs of the resonator's OTAs with 0.5 pF each, so
+   that the boosters are slower while the DC gain is kept, moves the fs/4
+   ringing to 0.249569 fs at ss_cold and 0.250323 fs at ff_hot and the
+   radius to 1.005 and 1.012. The booster loops therefore set most of the
+   corner spread at fs/4, through a settling component that the model's
+   single pole per network does not have. The fix belongs to the booster
+   redesign, whose loop margin is the open booster_pm row, and
+   model_ring stays open with its worst figure of 0.61 % at ff_hot.

@@ -108,7 +108,7 @@ were run.
      - SNDR tones on a prime bin 30 to 60 kHz above the centre. Settling
        cut to 0.05 % per phase.
      - sndr rows. Model SNDR over 16 tone placements per range at ss_cold.
-     - Open. The model SNDR bench and the 16-placement make target are not written; the sndr rows are pending.
+     - Met in the model. ``make placements`` runs the model with the block figures of the ss_cold model bench over 16 prime-bin placements per range, 30 to 74 kHz above and below the centre, at -6 dBFS (65,536 points), and the lowest SNDR is 48.58 dB (fs/6) and 48.59 dB (fs/4).
    * - R9
      - A RANGE change in mid-run pushed the states to 2.42 FS.
      - minor
@@ -122,7 +122,7 @@ were run.
      - minor
      - Text corrected. No row fails.
      - Per-branch estimate from .noise in the datasheet.
-     - Open. The .noise estimate has not been made.
+     - Estimated in the model bench's block runs (kT/C of each branch from the extracted capacitors, OTA noise from .noise, referred to the input through the loop at the notch), stated as an estimate: -70.7 dBFS (tt), -72.3 dBFS (ss_cold) and -69.2 dBFS (ff_hot) in 200 kHz at fs/4. The model injects it as seeded white noise.
    * - R11
      - CI time omitted start-up runs, fault reruns and the logic cells.
      - minor
@@ -196,6 +196,23 @@ were run.
        crossover voids the run.
      - The schematics themselves, ota bench.
      - Met. Every leaf schematic is drawn by hand and the generator is removed. The ota bench opens the common-mode loop between ota_core and ota_cmfb, and a network with no crossover voids the run.
+   * - R22
+     - The control logic drove an active-high RST into the resonator,
+       whose port is RST_N, and the model was a portless loop with RANGE
+       fixed per run and no reset, clipping, feedback factor or gain
+       against output level, so no logic bench could wrap it.
+     - minor
+     - The resonator keeps RST_N and the logic drives it active low. The
+       model has CLK, RANGE, RST_N, INP, INN and Y ports, holds both
+       integrators at zero while RST_N is low, and transfers charge per
+       phase with the phase's feedback factor, gain against output level,
+       settling, slew and clipping taken from block runs at the corner.
+     - Model tests (ideal loop bit for bit, each non-ideality on a worked
+       first cycle or its direction), the model bench rows, and the logic
+       bench and Icarus reset test for the logic part.
+     - Model part met. The model bench runs at tt, ss_cold and ff_hot, and
+       the model tests pass. The logic part is open, because venbpsd_ctrl
+       is not built.
 
 One finding was not taken. The MIM mismatch was read as 2.8 % over the square
 root of the area, which would give 0.56 % per unit. The kit's

@@ -37,7 +37,7 @@ DRC, LVS and ringing row. The table below gives the worst value of every
 row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
 mismatch rows) from `signoff sim` of each bench of
 `signoff/venbpsd.toml` on the committed sources. The values follow the KLU
-solver and the shorter ring record of the datasheet (section 6), except
+solver and the shorter ring record of the datasheet (section 7), except
 the mod rows at ff_hot and the mismatch rows, which come from the runs
 before that change. The venbpsd datasheet (section 5) gives the
 per-corner values.
@@ -61,11 +61,25 @@ per-corner values.
 | Integrator settling, largest transfers (settle) | at most 0.5 % | 0.22 % | ss_cold, fs/4 | extracted |
 | Power, supply and references (mod) | at most 9 mW | 8.88 mW | tt | extracted |
 | Start-up to OTA common mode within 20 mV | at most 64 cycles | 39 cycles | ss_cold | extracted |
+| SNDR in 200 kHz at -6 dBFS, fs/6 (model) | at least 46 dB | 49.37 dB | ss_cold | model |
+| SNDR in 200 kHz at -6 dBFS, fs/4 (model) | at least 46 dB | 51.93 dB | ss_cold | model |
+| Model ringing against the transistors (model) | at most 0.3 % | 0.61 % (missed) | ff_hot, fs/4 | model, extracted |
+| Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 39.99 dB (missed) | tt, fs/4 | model |
+| Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -59.65 dBc | tt, fs/6 | model |
 
 The 20-sample rows are samples 1 to 20 of `make mismatch`, whose 200
-samples for each range reach 0.551 % (fs/6) and 0.135 % (fs/4). The model, SNDR,
-dynamic-range, IM3, logic and flow rows have no bench yet. Rows not yet
-met, and parts not yet built, are listed in `signoff/pending`.
+samples for each range reach 0.551 % (fs/6) and 0.135 % (fs/4).
+
+The model rows come from the real-number SystemVerilog model, whose
+capacitor ratios, OTA gain against level, bandwidth, slew and swing,
+phase times, comparator offset and noise estimate are taken from block
+runs at the same corner (extracted resonator and OTA, schematic bias,
+clock generator and quantizer), and are compared with the transistors on
+the resonator's ringing. At fs/4 the transistors' ringing moves with
+temperature through the OTA boosters, which the model does not follow, so
+the model ringing row is open (datasheet section 6). The logic and flow
+rows have no bench yet. Rows not yet met, and parts not yet built, are
+listed in `signoff/pending`.
 
 ## Commands
 
@@ -92,6 +106,7 @@ Runs outside CI, each recorded in the datasheet, are listed below.
 | `make crossings` | shortest bench of every block at the crossing corners |
 | `make mismatch` | 200 mismatch samples of the ring bench for each range at tt |
 | `make ron`, `make quantizer`, `make valid`, `make step` | switch, quantizer, VALID and OTA2 hold-step runs |
+| `make placements` | model SNDR over 16 tone placements per range, with the block figures of ss_cold |
 | `make plots-layout` | PNG views of the drawn resonator and OTA (KLayout module of `$PYTHON_EXE`) |
 
 ## Layout of the tree
@@ -101,9 +116,9 @@ Runs outside CI, each recorded in the datasheet, are listed below.
 | xschem/ | leaf-cell schematics |
 | layout/ | Magic script of the drawn resonator and OTA, layout views |
 | spice/ | resonator, adder, quantizer and the venbpsd top level |
-| benches/ | ngspice testbenches and their Tcl post-processing |
+| benches/ | ngspice testbenches, their Tcl post-processing, the model bench |
 | model/ | real-number SystemVerilog model of the loop |
-| tcl/ | measurement library (DFT, tone, pole and notch fits, power) |
+| tcl/ | measurement library (DFT, fits, power), block runs, model figures |
 | tests/ | measurement and model tests, planted faults |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | doc/ | datasheet, design review, design notes |
