@@ -39,8 +39,17 @@ module venbpsd_model (
   localparam int ADDER_PH2   = 5;
   localparam int NETWORKS    = 6;
 
-  string network_name [NETWORKS] = '{"int1_ph1", "int1_ph2_r0", "int1_ph2_r1",
-                                     "int2_ph1_r0", "int2_ph1_r1", "adder_ph2"};
+  // a function, because Icarus 12 cannot initialise a string array
+  function automatic string network_name(input int net);
+    case (net)
+      INT1_PH1:    return "int1_ph1";
+      INT1_PH2_R0: return "int1_ph2_r0";
+      INT1_PH2_R1: return "int1_ph2_r1";
+      INT2_PH1_R0: return "int2_ph1_r0";
+      INT2_PH1_R1: return "int2_ph1_r1";
+      default:     return "adder_ph2";
+    endcase
+  endfunction
 
   // ------------------------------------------------------------------ block figures
   real a0, b0, a1, b1, a2, c0, c1_r0, c1_r1;
@@ -110,17 +119,17 @@ module venbpsd_model (
     take("gain_edge_db", use_gain, count, gain_edge_db);
     take("v_edge", use_gain, count, v_edge);
     for (int net = 0; net < NETWORKS; net++)
-      take({"beta_", network_name[net]}, use_gain, count, beta[net]);
+      take({"beta_", network_name(net)}, use_gain, count, beta[net]);
     check_group("gain", use_gain, count, 3 + NETWORKS);
 
     count = 0;
     for (int net = 0; net < NETWORKS; net++)
-      take({"fc_", network_name[net]}, use_settling, count, fc[net]);
+      take({"fc_", network_name(net)}, use_settling, count, fc[net]);
     check_group("settling", use_settling, count, NETWORKS);
 
     count = 0;
     for (int net = 0; net < NETWORKS; net++)
-      take({"slew_", network_name[net]}, use_slew, count, slew[net]);
+      take({"slew_", network_name(net)}, use_slew, count, slew[net]);
     check_group("slew", use_slew, count, NETWORKS);
 
     count = 0;
