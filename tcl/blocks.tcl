@@ -727,12 +727,11 @@ alter vib acmag = 0
 
 * DC gain against output level, for the clipping level
 setplot const
-let levels = vector(LEVELCOUNT)
-LEVELSET
+let vods = vector(VODCOUNT)
+VODSET
 let j = 0
-while j lt LEVELCOUNT
-  let level = levels[j]
-  let vodj = 2*level
+while j lt VODCOUNT
+  let vodj = vods[j]
   alterparam vod = $&vodj
   reset
   alter via acmag = 1
@@ -740,29 +739,23 @@ while j lt LEVELCOUNT
   op
   ac lin 1 1k 1k
   let gain_db = db(mag((v(outp) - v(outn))/(v(gp) - v(gn))))
-  echo "@ plus_$&j $&gain_db"
-  let vodj = -2*level
-  alterparam vod = $&vodj
-  reset
-  alter via acmag = 1
-  alter vib acmag = -1
-  op
-  ac lin 1 1k 1k
-  let gain_db = db(mag((v(outp) - v(outn))/(v(gp) - v(gn))))
-  echo "@ minus_$&j $&gain_db"
+  echo "@ swing_$&j $&gain_db"
   let j = j + 1
 end
 alter via acmag = 0
 alter vib acmag = 0
 }
+    # each level up, then down: swing_2j is plus_j, swing_2j+1 minus_j
     set assignments {}
     set index 0
     foreach level $clip_levels {
-        lappend assignments "let levels\[$index\] = $level"
-        incr index
+        foreach sign {1 -1} {
+            lappend assignments "let vods\[$index\] = [expr {2.0 * $sign * $level}]"
+            incr index
+        }
     }
     set text [string map [list VEDGE2 [expr {2.0 * $v_edge}] \
-        LEVELCOUNT [llength $clip_levels] LEVELSET [join $assignments \n]] $text]
+        VODCOUNT $index VODSET [join $assignments \n]] $text]
 
     foreach network $networks {
         set cs [network_capacitance $network]
@@ -832,13 +825,17 @@ proc blocks::ota_run {} {
     variable clip_levels
     variable clip_gain_db
     set names {gain_0 gain_1 gain_2 unit_cap}
-    for {set j 0} {$j < [llength $clip_levels]} {incr j} {
-        lappend names plus_$j minus_$j
+    for {set j 0} {$j < 2 * [llength $clip_levels]} {incr j} {
+        lappend names swing_$j
     }
     foreach network $networks {
         lappend names fc_$network beta_$network vg_$network
     }
     require $values $names $log
+    for {set j 0} {$j < [llength $clip_levels]} {incr j} {
+        dict set values plus_$j [dict get $values swing_[expr {2 * $j}]]
+        dict set values minus_$j [dict get $values swing_[expr {2 * $j + 1}]]
+    }
 
     set result [dict create \
         gain0_db     [dict get $values gain_0] \
