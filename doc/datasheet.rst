@@ -162,11 +162,13 @@ Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
 
 The ring, start-up and settle figures and the tt and ss_cold columns of the
-mod rows are from the runs of section 6, with KLU and the shorter ring
+mod rows are from the runs of section 7, with KLU and the shorter ring
 record. The mod figures at ff_hot and the mismatch figures below are from
-the runs before that change. Over samples 1 to 20 of ``make mismatch`` at
-tt the ringing error reaches 0.54 % (fs/6) and 0.13 % (fs/4), and section
-5.4 gives all 200 samples. On the schematic, before the VBP branch and the
+the runs before that change, and the clean-clone CI of section 7 gives
+the same mod figures at ff_hot to the precision of the table. Over samples 1 to 20
+of the CI run at tt the ringing error reaches 0.54 % (fs/6) and 0.14 %
+(fs/4), and section 5.4 gives the 200 samples of ``make mismatch``, run
+before the ring record was cut. On the schematic, before the VBP branch and the
 bias replica were halved (``signoff sim`` of the ring and mod benches at
 the three corners), the same rows read at most 0.29 % (ring) and 0.27 %
 (notch). The extracted fs/6 error is about 0.2 points larger than the
@@ -542,6 +544,14 @@ after the change, against 565 to 621 s before, a settle run 340 s with
 eight runs at once, a start-up run 152 to 166 s and a ring run 45 to 53 s
 (tt and ss_cold), each within a quarter of its time-out (10 minutes for
 mod, 7.5 minutes for the others).
+
+The clean-clone CI of commit 35a9a80 (``.ci/run`` with an empty HOME, on
+this machine with 8 cores and no other jobs) took 20.9 minutes of wall
+time and 117 CPU minutes, and signed off resonator.toml (PASS) and
+venbpsd.toml (OPEN, every failing item pending). Within it, with up to
+eight runs at once, the longest runs took 324 to 351 s (mod), 312 to
+324 s (settle), 177 to 193 s (model) and 148 to 154 s (start-up) of wall
+time, each within a quarter of its time-out.
 
 The figures at the measured corners are given below, before and after
 (``signoff sim``, extracted resonator and OTA).

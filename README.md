@@ -36,11 +36,9 @@ estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
 DRC, LVS and ringing row. The table below gives the worst value of every
 row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
 mismatch rows) from `signoff sim` of each bench of
-`signoff/venbpsd.toml` on the committed sources. The values follow the KLU
-solver and the shorter ring record of the datasheet (section 7), except
-the mod rows at ff_hot and the mismatch rows, which come from the runs
-before that change. The venbpsd datasheet (section 5) gives the
-per-corner values.
+`signoff/venbpsd.toml` on the committed sources, and agree with the
+clean-clone CI run of `signoff run`. The venbpsd datasheet (sections 5
+and 6) gives the per-corner values.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -53,7 +51,7 @@ per-corner values.
 | Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | ss_cold | extracted |
 | Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.44 % | ff_hot | extracted |
 | Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.54 % | tt | extracted |
-| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.13 % | tt | extracted |
+| Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.14 % | tt | extracted |
 | Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | ss_cold | extracted |
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
 | Differential phase margin, worst network (ota) | at least 55 deg | 66.7 deg | ss_cold | extracted |
@@ -67,8 +65,9 @@ per-corner values.
 | Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 39.99 dB (missed) | tt, fs/4 | model |
 | Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -59.65 dBc | tt, fs/6 | model |
 
-The 20-sample rows are samples 1 to 20 of `make mismatch`, whose 200
-samples for each range reach 0.551 % (fs/6) and 0.135 % (fs/4).
+The 20-sample rows are samples 1 to 20 of the CI run. `make mismatch`,
+run before the ring record was cut, reaches 0.551 % (fs/6) and 0.135 %
+(fs/4) over 200 samples for each range.
 
 The model rows come from the real-number SystemVerilog model, whose
 capacitor ratios, OTA gain against level, bandwidth, slew and swing,
