@@ -702,30 +702,8 @@ proc blocks::ota_control {} {
     variable v_edge
     variable clip_levels
     set text {
-* DC gain, balanced and at the output edge each way
-setplot const
-let vodv = vector(3)
-let vodv[1] = VEDGE2
-let vodv[2] = -VEDGE2
-let j = 0
-while j lt 3
-  let vodj = vodv[j]
-  alterparam vod = $&vodj
-  reset
-  alter via acmag = 1
-  alter vib acmag = -1
-  op
-  ac lin 1 1k 1k
-  let gain_db = db(mag((v(outp) - v(outn))/(v(gp) - v(gn))))
-  let cunit = mag(i(vcu))/(2*pi*1e3)
-  echo "@ gain_$&j $&gain_db"
-  let j = j + 1
-end
-echo "@ unit_cap $&cunit"
-alter via acmag = 0
-alter vib acmag = 0
-
-* DC gain against output level, for the clipping level
+* DC gain balanced, at the output edge each way, then up and down the
+* output range for the clipping level
 setplot const
 let vods = vector(VODCOUNT)
 VODSET
@@ -739,23 +717,25 @@ while j lt VODCOUNT
   op
   ac lin 1 1k 1k
   let gain_db = db(mag((v(outp) - v(outn))/(v(gp) - v(gn))))
-  echo "@ swing_$&j $&gain_db"
+  let cunit = mag(i(vcu))/(2*pi*1e3)
+  echo "@ level_$&j $&gain_db"
   let j = j + 1
 end
+echo "@ unit_cap $&cunit"
 alter via acmag = 0
 alter vib acmag = 0
 }
-    # each level up, then down: swing_2j is plus_j, swing_2j+1 minus_j
-    set assignments {}
-    set index 0
+    # level_0 to level_2 are gain_0 to gain_2, then each clipping level
+    # up and down: level_3+2j is plus_j, level_4+2j minus_j
+    set levels [list 0.0 [expr {2.0 * $v_edge}] [expr {-2.0 * $v_edge}]]
     foreach level $clip_levels {
-        foreach sign {1 -1} {
-            lappend assignments "let vods\[$index\] = [expr {2.0 * $sign * $level}]"
-            incr index
-        }
+        lappend levels [expr {2.0 * $level}] [expr {-2.0 * $level}]
     }
-    set text [string map [list VEDGE2 [expr {2.0 * $v_edge}] \
-        VODCOUNT $index VODSET [join $assignments \n]] $text]
+    set assignments {}
+    foreach level $levels index [lsearch -all $levels *] {
+        lappend assignments "let vods\[$index\] = $level"
+    }
+    set text [string map [list VODCOUNT [llength $levels] VODSET [join $assignments \n]] $text]
 
     foreach network $networks {
         set cs [network_capacitance $network]
@@ -824,17 +804,21 @@ proc blocks::ota_run {} {
 
     variable clip_levels
     variable clip_gain_db
-    set names {gain_0 gain_1 gain_2 unit_cap}
-    for {set j 0} {$j < 2 * [llength $clip_levels]} {incr j} {
-        lappend names swing_$j
+    set count [expr {3 + 2 * [llength $clip_levels]}]
+    set names {unit_cap}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend names level_$j
     }
     foreach network $networks {
         lappend names fc_$network beta_$network vg_$network
     }
     require $values $names $log
+    for {set j 0} {$j < 3} {incr j} {
+        dict set values gain_$j [dict get $values level_$j]
+    }
     for {set j 0} {$j < [llength $clip_levels]} {incr j} {
-        dict set values plus_$j [dict get $values swing_[expr {2 * $j}]]
-        dict set values minus_$j [dict get $values swing_[expr {2 * $j + 1}]]
+        dict set values plus_$j [dict get $values level_[expr {3 + 2 * $j}]]
+        dict set values minus_$j [dict get $values level_[expr {4 + 2 * $j}]]
     }
 
     set result [dict create \
