@@ -545,13 +545,15 @@ eight runs at once, a start-up run 152 to 166 s and a ring run 45 to 53 s
 (tt and ss_cold), each within a quarter of its time-out (10 minutes for
 mod, 7.5 minutes for the others).
 
-The clean-clone CI of commit 35a9a80 (``.ci/run`` with an empty HOME, on
-this machine with 8 cores and no other jobs) took 20.9 minutes of wall
-time and 117 CPU minutes, and signed off resonator.toml (PASS) and
+The clean-clone CI of commit bb1c1e8 (``.ci/run`` with an empty HOME, on
+this machine with 8 cores and no other jobs) took 20.3 minutes of wall
+time and 114 CPU minutes, and signed off resonator.toml (PASS) and
 venbpsd.toml (OPEN, every failing item pending). Within it, with up to
-eight runs at once, the longest runs took 324 to 351 s (mod), 312 to
-324 s (settle), 177 to 193 s (model) and 148 to 154 s (start-up) of wall
-time, each within a quarter of its time-out.
+eight runs at once, the longest runs took 312 to 343 s (mod), 279 to
+311 s (settle), 164 to 173 s (model) and 148 to 153 s (start-up) of wall
+time, each within a quarter of its time-out. The same CI of the previous
+commit, 35a9a80, took 20.9 minutes and 117 CPU minutes with the same
+figures.
 
 The figures at the measured corners are given below, before and after
 (``signoff sim``, extracted resonator and OTA).

@@ -128,7 +128,7 @@ were run.
      - minor
      - Counted. Circuit faults aim at ring and ota rows.
      - Per-bench CPU times from the CI log.
-     - A clean-clone CI run on 8 cores took 20.9 minutes of wall time and 117 CPU minutes (commit 35a9a80), with 75 bench runs and the planted faults. The datasheet's CI section gives the CPU time per bench before and after the solver, record and tolerance changes, measured with ``signoff sim``, because signoff reports time per check, not per bench.
+     - A clean-clone CI run on 8 cores took 20.3 minutes of wall time and 114 CPU minutes (commit bb1c1e8), with 75 bench runs and the planted faults. The datasheet's CI section gives the CPU time per bench before and after the solver, record and tolerance changes, measured with ``signoff sim``, because signoff reports time per check, not per bench.
    * - R12
      - At ss_cold the OTA kept 60 dB only over about +-0.26 V per side
        (51.6 dB at 0.70 V differential), while a -6 dBFS tone at fs/6 takes
