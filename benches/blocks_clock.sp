@@ -36,4 +36,4 @@ xquant  vop von ckq y yb valid vdd 0 quantizer
 
 .save v(ph1) v(ph2)
 .options reltol=1e-3
-.tran 0.05n {4*period}
+.tran 0.05n {4*period} 0 0.2n

@@ -8,7 +8,7 @@
 .param fs     = 30e6
 .param period = {1/fs}
 .param span   = 10m
-.param ramp   = 30
+.param ramp   = 15
 .param start  = {4*period}
 
 vvdd    vdd   0 {vdd}

@@ -43,7 +43,7 @@ cdout   dout  0 100f
 
 .options reltol=1e-3
 .options klu
-.tran 0.25n {tstop}
+.tran 0.25n {tstop} 0 0.5n
 
 .control
 set num_threads=1

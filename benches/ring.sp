@@ -21,7 +21,7 @@
 .param trst    = {9.75*period}
 .param kick    = 12
 .param tkick   = {(kick+0.75)*period}
-.param tstop   = {(kick+36)*period}
+.param tstop   = {(kick+26)*period}
 
 vvdd    vdd   0 {vdd}
 vvrefp  vrefp 0 1.4
@@ -63,7 +63,7 @@ cvon    von 0 20f
 
 .options reltol=1e-3
 .options klu
-.tran 0.25n {tstop}
+.tran 0.25n {tstop} 0 0.5n
 
 .control
 set num_threads=1

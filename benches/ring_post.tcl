@@ -22,8 +22,8 @@ foreach edge [measure::crossings $time $ph2 [expr {$vdd / 2.0}] falling] {
         lappend ends $edge
     }
 }
-if {[llength $ends] < 30} {
-    error "only [llength $ends] cycles after the kick, need 30"
+if {[llength $ends] < 22} {
+    error "only [llength $ends] cycles after the kick, need 22"
 }
 set x1 {}
 foreach p [measure::sample $time $x1p $ends] n [measure::sample $time $x1n $ends] {

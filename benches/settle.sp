@@ -81,7 +81,7 @@ cvon    von 0 20f
 
 .options method=gear reltol=1e-4
 .options klu
-.tran 0.05n {tstop}
+.tran 0.05n {tstop} 0 0.2n
 
 .control
 set num_threads=1

@@ -41,7 +41,7 @@ cdout   dout  0 100f
 
 .options reltol=1e-3
 .options klu
-.tran 0.1n {tstop} uic
+.tran 0.1n {tstop} 0 0.5n uic
 
 .control
 set num_threads=1

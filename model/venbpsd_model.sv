@@ -59,13 +59,14 @@ module venbpsd_model (
   real swing;
   real beta [NETWORKS];
   real fc   [NETWORKS];
+  real eps  [NETWORKS];
   real slew [NETWORKS];
   real t_ph1, t_ph2;
   real comp_offset;
   real noise_rms;
   int  seed;
 
-  bit use_coefficients, use_gain, use_settling, use_slew;
+  bit use_coefficients, use_gain, use_settling, use_phase_end, use_slew;
   bit use_clipping, use_offset, use_noise;
 
   // ------------------------------------------------------------------ loop state
@@ -126,6 +127,13 @@ module venbpsd_model (
     for (int net = 0; net < NETWORKS; net++)
       take({"fc_", network_name(net)}, use_settling, count, fc[net]);
     check_group("settling", use_settling, count, NETWORKS);
+
+    count = 0;
+    for (int net = 0; net < NETWORKS; net++)
+      take({"eps_", network_name(net)}, use_phase_end, count, eps[net]);
+    check_group("phase end", use_phase_end, count, NETWORKS);
+    if (use_phase_end && !use_settling)
+      $fatal(1, "the phase-end errors need the settling group");
 
     count = 0;
     for (int net = 0; net < NETWORKS; net++)
@@ -202,7 +210,9 @@ module venbpsd_model (
   endfunction
 
   // Single-pole settling over the phase, slewing first when the step exceeds
-  // slew x tau, then settling from slew x tau for the rest of the phase
+  // slew x tau, then settling from slew x tau for the rest of the phase.
+  // Without slewing, a measured phase-end error replaces the single pole,
+  // because the boosted OTAs overshoot at some corners and creep at others.
   function real settle(input real start, input real target, input int net,
                        input real scale, input real phase_time);
     real step, size, direction, tau, rate, slew_time;
@@ -221,6 +231,8 @@ module venbpsd_model (
     end
     if (tau == 0.0)
       return target;
+    if (use_phase_end)
+      return target + step * eps[net];
     return target - step * E ** (-phase_time / tau);
   endfunction
 

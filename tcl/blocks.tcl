@@ -40,6 +40,11 @@ namespace eval blocks {
     # output level per side for gain_edge_db
     variable v_edge 0.36
 
+    # Differential output step for the phase-end error, small enough to
+    # stay clear of slewing, and the mid-point of the plates' 1 to 1.3 ns edge
+    variable small_step  0.1
+    variable small_start 1.15e-9
+
     # The clipping level is where the DC gain has fallen to 40 dB, which
     # leaves 4 to 13 % of each charge untransferred in these networks. The
     # outputs reach 0.85 V per side when overdriven, but with no gain there.
@@ -246,6 +251,32 @@ proc blocks::slew_rate {time values start} {
         error "step does not pass 20 % and 80 % in order"
     }
     return [expr {abs(0.6 * $step) / ($to - $from)}]
+}
+
+# Error left at the end of a phase after a small step that starts at start,
+# as a fraction of the whole step: negative short of the final value,
+# positive past it. The last point stands for the final value, so the record
+# must run on for at least twice the phase.
+proc blocks::phase_end_error {time values start duration} {
+    set count [llength $time]
+    if {$count < 3 || $count != [llength $values]} {
+        error "phase-end error needs a waveform of at least three points and equal lengths"
+    }
+    measure::check_samples $values
+    if {$duration <= 0.0} {
+        error "phase time must be positive, got $duration"
+    }
+    if {[lindex $time end] < $start + 2.0 * $duration} {
+        error "step record ends at [lindex $time end] s, before twice the phase after its start"
+    }
+    set initial [lindex [measure::sample $time $values [list $start]] 0]
+    set final [lindex $values end]
+    set step [expr {$final - $initial}]
+    if {abs($step) < 1e-3} {
+        error "no step to measure (from $initial to $final)"
+    }
+    set end [lindex [measure::sample $time $values [list [expr {$start + $duration}]]] 0]
+    return [expr {($end - $final) / $step}]
 }
 
 # High times of a clock between rising and the next falling crossing of
@@ -700,6 +731,7 @@ proc blocks::run_folder {name} {
 proc blocks::ota_control {} {
     variable networks
     variable v_edge
+    variable small_step
     variable clip_levels
     set text {
 * DC gain balanced, at the output edge each way, then up and down the
@@ -743,8 +775,9 @@ alter vib acmag = 0
         set phase [network_phase $network]
         set cf [expr {10 * $blocks::unit_network}]
         set vstep [expr {4.0 * $v_edge * $cf / $cs}]
+        set vsmall [expr {$small_step * $cf / $cs}]
         append text [string map [list NET $network CS $cs CL $cl \
-            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP $vstep \
+            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP $vstep VSMALL $vsmall \
             VSTART [expr {-2.0 * $v_edge}]] {
 * ---------------------------------------------------------------- NET
 alterparam cs = CS
@@ -786,6 +819,12 @@ reset
 tran 10p 14n
 let vout = v(outp) - v(outn)
 wrdata step_NET.txt vout
+alterparam vod = 0
+alterparam vstep = VSMALL
+reset
+tran 10p 50n
+let vout = v(outp) - v(outn)
+wrdata small_NET.txt vout
 }]
     }
     return $text
@@ -840,6 +879,21 @@ proc blocks::ota_run {} {
         dict set result slew_$network [slew_rate $time $vout 1e-9]
     }
     return [list $result $vg [dict get $values unit_cap] $seconds]
+}
+
+# Phase-end error of every network from its small step, over the high time
+# of the network's own phase
+proc blocks::phase_end_errors {values} {
+    variable networks
+    variable small_start
+    set directory [run_folder ota]
+    set result [dict create]
+    foreach network $networks {
+        set duration [dict get $values t_ph[network_phase $network]]
+        lassign [measure::read_wrdata [file join $directory small_$network.txt] 1] names time vout
+        dict set result eps_$network [phase_end_error $time $vout $small_start $duration]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- levels above the listed cells
@@ -1032,6 +1086,7 @@ proc blocks::run_corner {{output stdout}} {
     lassign [clock_run] clock seconds
     set values [dict merge $values $clock]
     lappend times clock $seconds
+    set values [dict merge $values [phase_end_errors $values]]
     lassign [comparator_run] comparator seconds
     set values [dict merge $values $comparator]
     lappend times comparator $seconds

@@ -12,6 +12,7 @@ namespace eval model {
         coefficients {a0 b0 a1 b1 a2 c0 c1_r0 c1_r1} \
         gain         {gain0_db gain_edge_db v_edge beta_*} \
         settling     {fc_*} \
+        phase_end    {eps_*} \
         slew         {slew_*} \
         clipping     {swing} \
         offset       {comp_offset} \
@@ -53,6 +54,7 @@ proc model::param_range {name} {
         gain0_db - gain_edge_db                 { return {0.0 200.0} }
         v_edge - swing                          { return {0.0 1.8} }
         fc_*                                    { return {1e6 1e11} }
+        eps_*                                   { return {-0.5 0.5} }
         slew_*                                  { return {1e6 1e12} }
         t_ph1 - t_ph2                           { return {1e-10 1e-7} }
         noise_rms                               { return {0.0 1.0 included} }

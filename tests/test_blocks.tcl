@@ -98,6 +98,39 @@ test slew_rate_known {
     expect_error garbled {blocks::slew_rate $time {0 0 x 1} 0} "*not a number*"
 }
 
+# A step from 1 ns that settles with 3 ns falls short by exp(-5) after
+# 15 ns, and one that overshoots by 2 % decaying with 3 ns ends past it
+test phase_end_error_known {
+    set time {}
+    set short {}
+    set past {}
+    set falling {}
+    for {set n 0} {$n <= 500} {incr n} {
+        set t [expr {$n * 0.1e-9}]
+        set after [expr {max(0.0, $t - 1e-9)}]
+        lappend time $t
+        lappend short [expr {0.1 * (1.0 - exp(-$after / 3e-9))}]
+        lappend falling [expr {-0.1 * (1.0 - exp(-$after / 3e-9))}]
+        if {$after > 0.0} {
+            lappend past [expr {0.1 * (1.0 + 0.02 * exp(-$after / 3e-9))}]
+        } else {
+            lappend past 0.0
+        }
+    }
+    expect_close short [blocks::phase_end_error $time $short 1e-9 15e-9] [expr {-exp(-5.0)}] 1e-6
+    expect_close falling [blocks::phase_end_error $time $falling 1e-9 15e-9] [expr {-exp(-5.0)}] 1e-6
+    expect_close past [blocks::phase_end_error $time $past 1e-9 15e-9] [expr {0.02 * exp(-5.0)}] 1e-6
+}
+
+test phase_end_error_bad_inputs {
+    set time {0 1e-9 2e-9 3e-9 4e-9}
+    expect_error flat {blocks::phase_end_error $time {0 0 0 0 0} 0 1e-9} "*no step*"
+    expect_error short {blocks::phase_end_error $time {0 1 1 1 1} 0 3e-9} "*before twice the phase*"
+    expect_error garbled {blocks::phase_end_error $time {0 0 x 1 1} 0 1e-9} "*not a number*"
+    expect_error lengths {blocks::phase_end_error $time {0 1 1} 0 1e-9} "*equal lengths*"
+    expect_error duration {blocks::phase_end_error $time {0 1 1 1 1} 0 0} "*must be positive*"
+}
+
 test high_times_known {
     # high from 1 to 3 and from 5 to 6.5, at level 0.5
     set time   {0 1 1 3 3 5 5 6.5 6.5 8}

@@ -138,7 +138,7 @@ test model_bad_inputs {
 # ===========================================================================
 
 set sample_params [model::read_params [file join $cases model_params_tt.txt]]
-set all_groups {coefficients gain settling slew clipping offset noise}
+set all_groups {coefficients gain settling phase_end slew clipping offset noise}
 
 # Parameters of the sample file with every group off except keep, and the
 # given values replaced
@@ -217,6 +217,28 @@ test model_settling_first_cycles {
     set x1_1 [expr {$x1_ph1 - $w0 * $kept(fc_int1_ph2_r0)}]
     expect_close "w(0)" [lindex [dict get $run w] 0] $w0 1e-12
     expect_close "x1(1)" [lindex [dict get $run x1] 1] $x1_1 1e-12
+}
+
+# Measured phase-end errors in place of the single pole: each transfer keeps
+# 1 + eps of its step, an overshoot in one network and a shortfall in another
+test model_phase_end_first_cycles {
+    global work sample_params all_groups
+    set changes {eps_int1_ph1 0.004 eps_int1_ph2_r0 -0.002 eps_int2_ph1_r0 -0.001}
+    set params [dict merge $sample_params $changes]
+    set off [lsearch -all -inline -not -regexp $all_groups {^(settling|phase_end)$}]
+    set run [model::simulate [file join $work settle] -range 0 -u {0.1 0.0 0.0} -blocks $params -off $off]
+    set w0 [expr {(0.47 * 0.1 - 0.47) * (1.0 - 0.001)}]
+    set x1_ph1 [expr {(0.95 * 0.1 - 0.95) * (1.0 + 0.004)}]
+    set x1_1 [expr {$x1_ph1 - $w0 * (1.0 - 0.002)}]
+    expect_close "w(0)" [lindex [dict get $run w] 0] $w0 1e-12
+    expect_close "x1(1)" [lindex [dict get $run x1] 1] $x1_1 1e-12
+}
+
+test model_phase_end_needs_settling {
+    global work sample_params all_groups
+    set off [lsearch -all -inline -not -exact $all_groups phase_end]
+    expect_error "phase end alone" {model::simulate [file join $work settle] -range 0 -u {0.1 0.0 0.0} \
+        -blocks $sample_params -off $off} "*need the settling group*"
 }
 
 test model_settling_raises_noise {

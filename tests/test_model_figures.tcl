@@ -193,7 +193,7 @@ test model_ring_known_answer {
     }
     set params [model::read_params [file join $cases model_params_tt.txt]]
     dict set params c1_r0 1.02
-    set off {gain settling slew clipping offset noise}
+    set off {gain settling phase_end slew clipping offset noise}
     set run [model::simulate [file join $work ring] -range 0 -blocks $params -off $off \
                  -u [concat 1.0 1.0 1.0 0.7 [lrepeat 47 1.0]] -hold_y 1]
     lassign [measure::ring_fit [lrange [dict get $run x1] 5 end]] frequency radius
@@ -205,14 +205,14 @@ test model_ring_known_answer {
 test params_sample {
     global cases
     set params [model::read_params [file join $cases model_params_tt.txt]]
-    expect_close "names" [dict size $params] 37 0
+    expect_close "names" [dict size $params] 43 0
     expect_close "fc_int1_ph2_r1" [dict get $params fc_int1_ph2_r1] 78e6 0
     expect_close "comp_offset" [dict get $params comp_offset] 2.5e-3 0
     expect_close "ring_r0" [dict get $params ring_r0] 0.16586667 0
-    if {[llength [model::param_plusargs $params]] != 35} {
-        error "[llength [model::param_plusargs $params]] plusargs, expected 35 (all but the ringing)"
+    if {[llength [model::param_plusargs $params]] != 41} {
+        error "[llength [model::param_plusargs $params]] plusargs, expected 41 (all but the ringing)"
     }
-    if {[llength [model::param_plusargs $params {gain slew}]] != 35 - 9 - 6} {
+    if {[llength [model::param_plusargs $params {gain slew}]] != 41 - 9 - 6} {
         error "gain and slew off left [llength [model::param_plusargs $params {gain slew}]] plusargs"
     }
     expect_error "unknown group" {model::param_plusargs $params {gain nosuch}} "*unknown non-ideality nosuch*"
