@@ -441,6 +441,28 @@ that showed them.
    still moving 100 ns into the hold, so the 300 ns holds stay. Trapezoidal
    integration in place of Gear took 9 % less time and was not taken.
 
+6.14 Time step and ring record
+   None of the transient decks set a maximum step, so ngspice held every
+   step to the print step (0.25 ns in ring and mod, 0.1 ns in start-up and
+   0.05 ns in settle and the clock block run). With the maximum at 0.5 ns
+   (ring, mod, start-up) and 0.2 ns (settle, clock) the step control
+   works from the truncation error alone. The ring figure carries its own
+   numerical error: at a relative tolerance of 1e-4 the ring deck reads
+   0.4924 % and 0.0761 % at tt, against 0.4837 % and 0.0581 % at 1e-3.
+   The ring record now ends 26 cycles after the kick, which leaves 24
+   samples to the fit. Refitted on their first 24 samples, the 46 ring
+   runs of a CI moved by at most 0.0081 points. Both changes together
+   moved the ring figures by +0.002 to +0.011 points (0.4837 to 0.4912 %
+   at tt fs/6, 0.4312 to 0.4418 % at ss_cold fs/4), towards the tighter
+   tolerance. The settle errors moved by at most 0.0013 points, the
+   start-up count not at all, the mod notch by at most 0.0044 points and
+   power by 0.001 mW. A 1 ns maximum saved nothing more in the ring deck
+   and moved the mod notch by 0.01 points. Device bypass
+   (``.options bypass=1``) cut a ring run by 16 % but moved it from
+   0.4837 % to 0.3244 %, and a relative tolerance of 2e-3 moved it by
+   0.04 points, so neither was taken. The clock block run's phase times
+   moved by 14 and 20 ps.
+
 7. Layout
 ---------
 
@@ -572,5 +594,32 @@ that showed them.
    radius to 1.005 and 1.012. The booster loops therefore set most of the
    corner spread at fs/4, through a settling component that the model's
    single pole per network does not have. The fix belongs to the booster
-   redesign, whose loop margin is the open booster_pm row, and
-   model_ring stays open with its worst figure of 0.61 % at ff_hot.
+   redesign, whose loop margin is the open booster_pm row. With the
+   single pole, model_ring read 0.61 % at ff_hot (8.2 gives the later
+   attempts).
+
+8.2 Phase-end error of the OTA networks
+   Run at 15 MHz instead of 30 MHz (one variable, extracted, 48 cycles),
+   the ring deck rings at fs/4 with -0.198 % at tt, -0.189 % at ss_cold
+   and -0.168 % at ff_hot, against -0.06 %, -0.43 % and +0.44 % at
+   30 MHz. The corner spread is therefore a settling effect of the
+   30 MHz phases, and not of the capacitors or the gain.
+
+   A 0.1 V differential step in each network of the OTA block run shows
+   the boosted OTA's own settling at the end of the phase. In the C1
+   network at fs/4 it overshoots by 0.13 % at ff_hot, is within 0.002 %
+   at tt and is 0.22 % short at ss_cold, where a 10 ns tail remains. The
+   single pole from the AC crossover has it 0.20 % short at ff_hot,
+   because it cannot overshoot. The model now takes this phase-end error,
+   eps, in place of the single pole wherever the OTA does not slew. This
+   lowered model_ring from 0.61 % to 0.38 % at ff_hot and from 0.42 % to
+   0.31 % at ss_cold (``signoff sim signoff/venbpsd.toml model``, commit
+   38c9094).
+
+   A third trial switched the OTA's CMFB phases together with the step,
+   as in the resonator, to see whether the switched CMFB capacitors kick
+   the boosters. Every eps moved by less than 5e-5, so this was not
+   taken. The OTA in its own network therefore accounts for about a
+   third of the fs/4 spread, and the rest arises only in the switched
+   resonator as a whole. With three attempts recorded, model_ring stays
+   open at 0.38 % until the booster redesign.
