@@ -731,7 +731,6 @@ proc blocks::run_folder {name} {
 proc blocks::ota_control {} {
     variable networks
     variable v_edge
-    variable small_step
     variable clip_levels
     set text {
 * DC gain balanced, at the output edge each way, then up and down the
@@ -775,9 +774,8 @@ alter vib acmag = 0
         set phase [network_phase $network]
         set cf [expr {10 * $blocks::unit_network}]
         set vstep [expr {4.0 * $v_edge * $cf / $cs}]
-        set vsmall [expr {$small_step * $cf / $cs}]
         append text [string map [list NET $network CS $cs CL $cl \
-            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP $vstep VSMALL $vsmall \
+            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP $vstep \
             VSTART [expr {-2.0 * $v_edge}]] {
 * ---------------------------------------------------------------- NET
 alterparam cs = CS
@@ -819,12 +817,6 @@ reset
 tran 10p 14n
 let vout = v(outp) - v(outn)
 wrdata step_NET.txt vout
-alterparam vod = 0
-alterparam vstep = VSMALL
-reset
-tran 10p 50n
-let vout = v(outp) - v(outn)
-wrdata small_NET.txt vout
 }]
     }
     return $text
@@ -881,12 +873,46 @@ proc blocks::ota_run {} {
     return [list $result $vg [dict get $values unit_cap] $seconds]
 }
 
+# Small steps run in a deck of their own under KLU. Under Sparse 1.3 the
+# output drifts by 60 uV over 50 ns through the 1e12 H and 1 Tohm bias
+# loops, and the OTA run must keep Sparse for its .noise.
+proc blocks::small_step_run {} {
+    variable root
+    variable networks
+    variable small_step
+    set directory [run_folder small]
+    set control {}
+    foreach network $networks {
+        set cs [network_capacitance $network]
+        set cf [expr {10 * $blocks::unit_network}]
+        set phase [network_phase $network]
+        append control [string map [list NET $network CS $cs CL [network_load $network] \
+            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP [expr {$small_step * $cf / $cs}]] {
+alterparam cs = CS
+alterparam cl = CL
+alterparam ph1v = P1
+alterparam ph2v = P2
+alterparam vod = 0
+alterparam vstep = VSTEP
+reset
+tran 0.1n 50n
+let vout = v(outp) - v(outn)
+wrdata small_NET.txt vout
+}]
+    }
+    set deck [file join $directory small.sp]
+    write_deck $deck "* blocks: small step in every OTA network" \
+        [list [file join $root benches blocks_ota.sp]] $control {".options klu reltol=1e-5"}
+    lassign [ngspice $deck] log seconds
+    return $seconds
+}
+
 # Phase-end error of every network from its small step, over the high time
 # of the network's own phase
 proc blocks::phase_end_errors {values} {
     variable networks
     variable small_start
-    set directory [run_folder ota]
+    set directory [run_folder small]
     set result [dict create]
     foreach network $networks {
         set duration [dict get $values t_ph[network_phase $network]]
@@ -1086,6 +1112,7 @@ proc blocks::run_corner {{output stdout}} {
     lassign [clock_run] clock seconds
     set values [dict merge $values $clock]
     lappend times clock $seconds
+    lappend times small [small_step_run]
     set values [dict merge $values [phase_end_errors $values]]
     lassign [comparator_run] comparator seconds
     set values [dict merge $values $comparator]
