@@ -129,9 +129,9 @@ quantizer).
 5. Results
 ----------
 
-The figures in sections 5.1 to 5.3 are from ``signoff sim`` of each bench
-of signoff/venbpsd.toml at tt, ss_cold and ff_hot on the committed sources,
-the benches that ``signoff run`` judges. The resonator and the OTA
+The figures in sections 5.1 to 5.3 are from the clean-clone CI of commit
+fc4d373, which runs each bench of signoff/venbpsd.toml at tt, ss_cold and
+ff_hot as ``signoff run`` judges it. The resonator and the OTA
 (in the adder too) run as drawn, from the merged capacitance extraction of
 ``make pex``. The bias, clock generator, quantizer and gates are schematic,
 with estimated wire loads. The mod bench runs the whole modulator for 320
@@ -149,26 +149,22 @@ The worst value of each row at each corner is given below (extracted).
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.47    0.42     0.41    0.7
+Notch error from fs/6 (%)            0.48    0.42     0.41    0.7
 Notch error from fs/4 (%)            0.06    0.22     0.43    0.7
-Tone error near fs/6 (dB)            0.048   0.081    0.11    1
-Tone error near fs/4 (dB)            0.26    0.097    0.097   1
-Ringing error from fs/6 (%)          0.48    0.49     0.41    0.7
-Ringing error from fs/4 (%)          0.06    0.43     0.44    0.7
+Tone error near fs/6 (dB)            0.001   0.081    0.11    1
+Tone error near fs/4 (dB)            0.000   0.097    0.097   1
+Ringing error from fs/6 (%)          0.49    0.48     0.41    0.7
+Ringing error from fs/4 (%)          0.07    0.44     0.45    0.7
 Peak OTA swing after the kick (V)    0.09    0.09     0.09
-Peak x1 and w per side, fs/6 (V)     0.32    0.33     0.35
+Peak x1 and w per side, fs/6 (V)     0.32    0.33     0.34
 Integrator settling, worst (%)               0.22             0.5
 Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
 
-The ring, start-up and settle figures and the tt and ss_cold columns of the
-mod rows are from the runs of section 7, with KLU and the shorter ring
-record. The mod figures at ff_hot and the mismatch figures below are from
-the runs before that change, and the clean-clone CI of section 7 gives
-the same mod figures at ff_hot to the precision of the table. Over samples 1 to 20
-of the CI run at tt the ringing error reaches 0.54 % (fs/6) and 0.14 %
-(fs/4), and section 5.4 gives the 200 samples of ``make mismatch``, run
-before the ring record was cut. On the schematic, before the VBP branch and the
+Over samples 1 to 20 of the CI run at tt the ringing error reaches
+0.55 % (fs/6) and 0.14 % (fs/4). Section 5.4 gives the 200 samples of
+``make mismatch``, run before the ring record was cut to 26 cycles after
+the kick. On the schematic, before the VBP branch and the
 bias replica were halved (``signoff sim`` of the ring and mod benches at
 the three corners), the same rows read at most 0.29 % (ring) and 0.27 %
 (notch). The extracted fs/6 error is about 0.2 points larger than the
@@ -203,7 +199,7 @@ the 5 % review target.
 From a supply ramp with every capacitor discharged, every OTA output common
 mode enters and stays within 20 mV of VCM after 30 cycles at tt, 39 at
 ss_cold and 25 at ff_hot, against the 64-cycle row. After 100 cycles the
-common-mode error is at most 9.0 mV at tt (OTA1), 5.4 mV at ss_cold and
+common-mode error is at most 9.0 mV at tt (OTA1), 5.5 mV at ss_cold and
 6.6 mV at ff_hot (OTA2), inside the 10 mV target (startup bench,
 extracted).
 
@@ -333,10 +329,13 @@ Each transfer is one OTA step in its network. Its static end point solves
 the charge balance at the virtual ground with the network's feedback
 factor beta, in which 1/A rises with the square of the output level from
 the balanced gain to the gain at 0.36 V per side. This gives both the leak
-of the held charge and the loss on the transferred charge. The output then
-settles towards that point with one pole, tau = 1 / (2 pi fc), over the
-phase time, slewing first while the step exceeds the slew rate times tau,
-and is clipped at the swing. The quantizer decides on the adder output
+of the held charge and the loss on the transferred charge. A step that
+does not slew ends at that point plus eps times the step, where eps is the
+error left at the end of the phase by a small step of the OTA in its
+network (negative short of the final value, positive past it). A step
+larger than the slew rate times tau = 1 / (2 pi fc) slews first and then
+settles with the single pole tau for the rest of the phase. The output is
+clipped at the swing. The quantizer decides on the adder output
 plus the comparator offset referred through the adder's x1 branch. A
 seeded Gaussian of the estimated input noise is added to u every cycle.
 With no parameter file the model reproduces the loop equations bit for
@@ -350,7 +349,9 @@ corner being judged through the sign-off header and netlist, writes the
 parameter file, and then runs the model. The OTA runs place the extracted
 OTA with its CMFB in each network of the loop, with the network capacitors
 of the ota bench (AC for the crossover and feedback factor, DC for the gain
-against level and the swing, one 1.44 V step for the slew rate). The
+against level and the swing, one 1.44 V step for the slew rate, and one
+0.1 V step, under KLU, for the phase-end error at the phase time of the
+clock run). The
 capacitor coefficients are read from the extracted resonator netlist, as
 the MIM units plus the wiring in parallel with them less the wiring to the
 opposite side. The adder coefficient comes from its unit counts. The phase
@@ -358,7 +359,7 @@ times come from the schematic clock generator loaded as in the modulator,
 the comparator offset from a slow input triangle through the schematic
 quantizer, and the reference ringing from the ring deck on the extracted
 resonator. The values below are from ``signoff sim signoff/venbpsd.toml
-model`` at each corner on the committed sources.
+model`` at each corner (commit 0b63cb6).
 
 ==================  ======  =========  =========  =========  ============
 Parameter           Unit    tt         ss_cold    ff_hot     Block run
@@ -384,26 +385,32 @@ fc_int1_ph2_r1      MHz     77.8       104.3      61.8       ota ac
 fc_int2_ph1_r0      MHz     114.9      148.4      89.5       ota ac
 fc_int2_ph1_r1      MHz     91.9       118.5      72.1       ota ac
 fc_adder_ph2        MHz     155.1      211.2      115.8      ota ac
+eps_int1_ph1        %       0.0000     -0.0001    -0.0003    small step
+eps_int1_ph2_r0     %       -0.0095    -0.1405    -0.0480    small step
+eps_int1_ph2_r1     %       0.0024     -0.2084    0.1301     small step
+eps_int2_ph1_r0     %       -0.0028    0.0002     -0.0384    small step
+eps_int2_ph1_r1     %       -0.0210    -0.0006    -0.0357    small step
+eps_adder_ph2       %       -0.0001    -0.1241    -0.0070    small step
 slew_int1_ph1       V/us    460        483        394        ota step
 slew_int1_ph2_r0    V/us    201        207        191        ota step
 slew_int1_ph2_r1    V/us    199        195        185        ota step
 slew_int2_ph1_r0    V/us    291        310        256        ota step
 slew_int2_ph1_r1    V/us    215        222        197        ota step
 slew_adder_ph2      V/us    380        423        321        ota step
-t_ph1               ns      15.71      15.44      15.89      clock
-t_ph2               ns      15.78      15.46      15.95      clock
-comp_offset         mV      0.0001     0.0000     0.0000     comparator
+t_ph1               ns      15.72      15.40      15.88      clock
+t_ph2               ns      15.76      15.45      15.95      clock
+comp_offset         mV      0.0001     0.0000     -0.0001    comparator
 noise_rms           mFS     1.78       1.49       2.13       estimate
-ring_r0             fs      0.165860   0.165856   0.165982   ring
-ring_r1             fs      0.249855   0.248922   0.251095   ring
+ring_r0             fs      0.165848   0.165867   0.165978   ring
+ring_r1             fs      0.249836   0.248896   0.251125   ring
 ==================  ======  =========  =========  =========  ============
 
 The state scale k is the 0.421 of the coefficient set. The nominal
 coefficients from unit counts are 0.9501 (a0, b0), 0.4751 (a1, b1), 1.0180
 (a2), 1 (c0, c1_r0) and 2 (c1_r1). The swing is the output per side where
 the DC gain has fallen to 40 dB. The comparator offset is that of the
-mismatch-free schematic on a grid of 0.67 mV per decision, so only its
-bound of 0.33 mV is meaningful. The feedback factors are low because the
+mismatch-free schematic on a grid of 1.33 mV per decision, so only its
+bound of 0.67 mV is meaningful. The feedback factors are low because the
 input pair's gate capacitance sits on every virtual ground.
 
 6.2 Noise estimate
@@ -448,50 +455,63 @@ IM3 takes two -12 dBFS tones on odd bins about 22 kHz apart around the
 centre (65,536 points) and gives the larger third-order product against
 the weaker tone. The model ringing takes the ring bench's stimulus with Y
 held high and no noise, and is fitted as in the ring bench. The figures
-from ``signoff sim signoff/venbpsd.toml model`` at each corner are given
-below (model with extracted-block parameters).
+from ``signoff sim signoff/venbpsd.toml model`` at each corner (commit
+0b63cb6) are given below (model with extracted-block parameters).
 
 ==============================  ======  =======  ======  ==========
 Row (unit)                      tt      ss_cold  ff_hot  Limit
 ==============================  ======  =======  ======  ==========
-Model against transistor (%)    0.15    0.42     0.61    0.3
-SNDR at fs/6 (dB)               49.82   49.37    51.12   46
-SNDR at fs/4 (dB)               52.88   51.93    52.28   46
-Dynamic range, fs/6 (dB)        53.99   52.36    53.91   54, stretch
-Dynamic range, fs/4 (dB)        39.99   39.99    60.32   54, stretch
-IM3 at fs/6 (dBc)               -59.65  -64.35   -61.00  -54, stretch
-IM3 at fs/4 (dBc)               -69.70  -68.88   -68.75  -54, stretch
+Model against transistor (%)    0.15    0.30     0.38    0.3
+SNDR at fs/6 (dB)               50.98   51.77    51.88   46
+SNDR at fs/4 (dB)               52.46   51.65    50.19   46
+Dynamic range, fs/6 (dB)        53.72   34.30    54.57   54, stretch
+Dynamic range, fs/4 (dB)        37.62   48.45    30.33   54, stretch
+IM3 at fs/6 (dBc)               -59.52  -55.79   -60.25  -54, stretch
+IM3 at fs/4 (dBc)               -66.53  -67.85   -67.77  -54, stretch
 ==============================  ======  =======  ======  ==========
 
 Both SNDR rows are met at every corner. The model ringing agrees with the
-transistors within 0.2 % at fs/6 everywhere and within 0.03 % at fs/4 at
-tt, but misses at fs/4 at ss_cold and ff_hot. There the transistors' fs/4
-ringing moves with temperature through the booster loops, which the
-model's single pole per network does not follow (design notes 8.1), so
-model_ring is open. The dynamic-range stretch rows are missed because idle
-tones below about -30 dBFS keep the SNDR from falling with the level, as
-the ideal loop also shows (40 to 41 dB). The planted bias fault (the VBP
-mirror drawn at the size of its reference) cuts the crossovers and slew
-rates by 2.4 to 3.6 times, and the model bench then reads 22.9 to 43.2 dB
-at fs/4, so sndr_fs4 catches it.
+transistors within 0.16 % at fs/6 everywhere and within 0.06 % at fs/4 at
+tt, but misses at fs/4 at ff_hot (0.384 %) and ss_cold (0.302 %). Run at
+15 MHz the transistors ring at fs/4 within 0.03 points of each other at
+every corner, so their spread at 30 MHz comes from settling in the
+switched resonator. The measured phase-end errors carry about a third of
+it, and the rest does not show in the OTA in its own network (design
+notes 8.1 and 8.2), so model_ring is open. The dynamic-range stretch rows
+are missed because idle tones below about -30 dBFS keep the SNDR from
+falling with the level, as the ideal loop also shows (40 to 41 dB). With
+the phase-end errors the fs/6 figure at ss_cold fell from 52.4 to 34.3 dB,
+and the level at which it is set was not examined.
+
+The planted bias fault (the VBP mirror drawn at the size of its
+reference) cuts the crossovers and slew rates by 2.4 to 3.6 times. It is
+caught on the fs/4 ringing row, which reads 3.4 % at tt. Under it the
+model bench reads an SNDR of 39.78 dB (tt), 46.98 dB (ss_cold) and
+28.86 dB (ff_hot) at fs/4, and model_ring rises to 5.6 to 35 %
+(``signoff sim`` of the model bench on a patched copy of commit 0b63cb6).
 
 ``make placements`` runs the model bench's block runs at ss_cold and then
 the model over 16 prime-bin tone placements per range, 30 to 74 kHz above
 and below the centre, at -6 dBFS with 65,536 points. The lowest SNDR is
-48.58 dB at fs/6 (31.9 kHz below the centre) and 48.59 dB at fs/4 (61.8 kHz
-below), and the highest 54.44 and 56.67 dB.
+47.55 dB at fs/6 (47.8 kHz above the centre) and 49.30 dB at fs/4 (38.0 kHz
+below), and the highest 53.99 and 54.46 dB (commit 0b63cb6, with the
+phase-end errors; 48.58 and 48.59 dB before them).
 
 7. CI
 -----
 
 The clean-clone CI (``.ci/run``) runs ``make test``, which signs off
 signoff/venbpsd.toml and signoff/resonator.toml on the extracted resonator
-and OTA. Each CI makes 55 ring runs (6 corner runs, 40 mismatch samples
-and 3 fault runs in venbpsd.toml, and 6 in resonator.toml), 6 mod runs,
-2 settle runs, 3 start-up runs, 3 ota runs and 6 model runs (3 corners
-and 3 runs of the planted bias fault). The sign-off starts the runs in the
-order of the rows of the locked limits file, so the ring runs start first
-and the mod runs after them (design notes 6.9).
+and OTA. Each CI makes 58 ring runs (6 corner runs, 40 mismatch samples
+and 3 runs for each of the two planted faults in venbpsd.toml, and 6 in
+resonator.toml), 6 mod runs, 2 settle runs, 3 start-up runs, 3 ota runs
+and 3 model runs. The sign-off starts the runs in the order of the rows of
+the locked limits file, so the ring runs start first and the mod runs
+after them (design notes 6.9). The CPU time was cut in two steps, each
+measured as a pair of runs on this machine, one after the other.
+
+7.1 Solver, ring record and settle tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring, mod, settle and start-up decks solve with KLU in place of
 Sparse 1.3, the ring record ends 36 cycles after the kick instead of 48,
@@ -555,33 +575,72 @@ time, each within a quarter of its time-out. The same CI of the previous
 commit, 35a9a80, took 20.9 minutes and 117 CPU minutes with the same
 figures.
 
-The figures at the measured corners are given below, before and after
-(``signoff sim``, extracted resonator and OTA).
+7.2 Time step, ring record and fault bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =======  ========  ========
-Figure                          Corner   Before    After
-==============================  =======  ========  ========
-Ringing error, fs/6 (%)         tt       0.4848    0.4837
-Ringing error, fs/4 (%)         tt       0.0576    0.0581
-Ringing error, fs/6 (%)         ss_cold  0.4831    0.4861
-Ringing error, fs/4 (%)         ss_cold  0.4276    0.4312
-Ringing error, fs/6 (%)         ff_hot   0.4110    0.4108
-Ringing error, fs/4 (%)         ff_hot   0.4379    0.4378
-Notch error, fs/6 (%)           tt       0.4764    0.4738
-Notch error, fs/4 (%)           tt       0.0619    0.0569
-Tone error, fs/6 (dB)           tt       0.0012    0.0481
-Tone error, fs/4 (dB)           tt       0.1559    0.2585
-Power, fs/6 (mW)                tt       8.740     8.738
-Power, fs/4 (mW)                tt       8.877     8.876
-Notch error, fs/6 (%)           ss_cold  0.4230    0.4225
-Notch error, fs/4 (%)           ss_cold  0.2194    0.2203
-Tone error, fs/6 (dB)           ss_cold  0.0791    0.0813
-Tone error, fs/4 (dB)           ss_cold  0.0967    0.0967
-Settling error, worst (%)       ss_cold  0.2168    0.2168
-Start-up (cycles)               tt       30        30
-Start-up (cycles)               ss_cold  39        39
-Start-up (cycles)               ff_hot   25        25
-==============================  =======  ========  ========
+In the second step the transient decks cap their time step at 0.5 ns
+(ring, mod, start-up) or 0.2 ns (settle, clock block run) instead of the
+print step, the ring record ends 26 cycles after the kick, the comparator
+block run ramps over 15 cycles instead of 30, and the planted bias fault
+is caught on the fs/4 ringing row instead of the model's fs/4 SNDR row
+(design notes 6.14). Its reruns are then 3 ring runs of about 29 s
+instead of 3 model runs of about 140 s. The model bench also gained its
+small-step run (2 s). The CPU time per run was measured with both decks
+in the same conditions, eight runs at a time, first the decks of commit
+bb1c1e8 and then the new ones, on copies of the run folders of that
+commit's CI (user and system time of ngspice). The model bench was run
+with ``signoff sim --corner tt -j 1``, old and new side by side.
+
+=======  ======================  ==========  =========  =========  =========
+Bench    Runs measured           Runs per    Per run    Per run    Total (s)
+                                 CI, before  before     after      before,
+                                 and after   (s)        (s)        after
+=======  ======================  ==========  =========  =========  =========
+ring     tt (2), ss_cold, ff_hot 55, 58      44.3       29.2       2437, 1694
+mod      tt, ss_cold             6, 6        328.5      311.3      1971, 1868
+settle   ss_cold                 2, 2        307.7      247.4      615, 495
+startup  tt                      3, 3        149.0      83.4       447, 250
+ota      none, unchanged         3, 3        15.7       15.7       47, 47
+model    tt                      6, 3        184.9      140.5      1109, 422
+All                              75, 75                            6626, 4776
+=======  ======================  ==========  =========  =========  =========
+
+The second step leaves 72 % of the CPU time of the first, and the two
+together leave 49 % of the time at commit 6d00e15 (0.682 times 0.721).
+A whole clean-clone CI (``.ci/run``, empty HOME, 8 cores, no other jobs)
+took CITIME. Its longest runs took 284 to 324 s (mod), 207 to 230 s
+(settle), 141 to 154 s (model), 85 to 91 s (start-up) and at most 32 s
+(ring) of wall time, each within a quarter of its time-out (10 minutes
+for mod, 7.5 minutes for the others).
+
+The figures at the measured corners are given below at commit 6d00e15,
+after the first step (``signoff sim``) and after the second (clean-clone
+CI of commit fc4d373), with the resonator and OTA extracted.
+
+==============================  =======  ========  ========  ========
+Figure                          Corner   6d00e15   Step 1    Step 2
+==============================  =======  ========  ========  ========
+Ringing error, fs/6 (%)         tt       0.4848    0.4837    0.4912
+Ringing error, fs/4 (%)         tt       0.0576    0.0581    0.0657
+Ringing error, fs/6 (%)         ss_cold  0.4831    0.4861    0.4796
+Ringing error, fs/4 (%)         ss_cold  0.4276    0.4312    0.4418
+Ringing error, fs/6 (%)         ff_hot   0.4110    0.4108    0.4129
+Ringing error, fs/4 (%)         ff_hot   0.4379    0.4378    0.4502
+Notch error, fs/6 (%)           tt       0.4764    0.4738    0.4782
+Notch error, fs/4 (%)           tt       0.0619    0.0569    0.0576
+Tone error, fs/6 (dB)           tt       0.0012    0.0481    0.0010
+Tone error, fs/4 (dB)           tt       0.1559    0.2585    0.0000
+Power, fs/6 (mW)                tt       8.740     8.738     8.739
+Power, fs/4 (mW)                tt       8.877     8.876     8.875
+Notch error, fs/6 (%)           ss_cold  0.4230    0.4225    0.4220
+Notch error, fs/4 (%)           ss_cold  0.2194    0.2203    0.2191
+Tone error, fs/6 (dB)           ss_cold  0.0791    0.0813    0.0813
+Tone error, fs/4 (dB)           ss_cold  0.0967    0.0967    0.0967
+Settling error, worst (%)       ss_cold  0.2168    0.2168    0.2178
+Start-up (cycles)               tt       30        30        30
+Start-up (cycles)               ss_cold  39        39        39
+Start-up (cycles)               ff_hot   25        25        25
+==============================  =======  ========  ========  ========
 
 The ringing figures move by at most 0.0036 points. The same cut of the
 record, applied to the KLU runs of mismatch samples 1 and 2 at tt, moves
@@ -591,6 +650,10 @@ them by at most 0.0031 points. With the planted C1 fault
 bench follow its bit stream, which a change of rounding alters. Under
 Sparse with VCM raised by 1 uV they read as with KLU (design notes 6.8).
 The five settling steps of each range agree within 0.0005 points.
+In the second step the ringing figures move by -0.007 to +0.012 points,
+within the ring deck's own numerical error (design notes 6.14), the notch
+by at most 0.0044 points and power by 0.001 mW. The settling steps move
+by at most 0.0013 points, and the start-up counts not at all.
 
 Coupling capacitors below a threshold (``ext2spice cthresh``) were dropped
 in a trial and moved the ringing rows, so the extraction keeps every
@@ -622,5 +685,5 @@ stretch rows are printed and missed. Three faults are planted: one unit
 of the switched C1 half dropped from both the schematic and the layout,
 which the fs/4 ringing row catches, one switched C1 unit strapped to the
 wrong virtual ground in the layout, which LVS catches, and the VBP mirror
-of the bias drawn at the size of its reference, which the fs/4 SNDR row
-of the model catches.
+of the bias drawn at the size of its reference, which the fs/4 ringing
+row catches and which also moves the model's SNDR rows.

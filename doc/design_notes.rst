@@ -452,9 +452,9 @@ that showed them.
    The ring record now ends 26 cycles after the kick, which leaves 24
    samples to the fit. Refitted on their first 24 samples, the 46 ring
    runs of a CI moved by at most 0.0081 points. Both changes together
-   moved the ring figures by +0.002 to +0.011 points (0.4837 to 0.4912 %
-   at tt fs/6, 0.4312 to 0.4418 % at ss_cold fs/4), towards the tighter
-   tolerance. The settle errors moved by at most 0.0013 points, the
+   moved the six corner figures of the ring bench by -0.0065 to +0.0124
+   points (0.4837 to 0.4912 % at tt fs/6, 0.4378 to 0.4502 % at ff_hot
+   fs/4), and at tt towards the tighter tolerance. The settle errors moved by at most 0.0013 points, the
    start-up count not at all, the mod notch by at most 0.0044 points and
    power by 0.001 mW. A 1 ns maximum saved nothing more in the ring deck
    and moved the mod notch by 0.01 points. Device bypass
@@ -612,9 +612,11 @@ that showed them.
    single pole from the AC crossover has it 0.20 % short at ff_hot,
    because it cannot overshoot. The model now takes this phase-end error,
    eps, in place of the single pole wherever the OTA does not slew. This
-   lowered model_ring from 0.61 % to 0.38 % at ff_hot and from 0.42 % to
-   0.31 % at ss_cold (``signoff sim signoff/venbpsd.toml model``, commit
-   38c9094).
+   lowered model_ring from 0.61 % to 0.384 % at ff_hot and from 0.42 % to
+   0.302 % at ss_cold (``signoff sim signoff/venbpsd.toml model``, commit
+   0b63cb6). The small steps run under KLU in a deck of their own. In the
+   OTA run, under Sparse 1.3, the output drifted by 60 uV over the 50 ns
+   record and moved eps at tt by up to 0.0005.
 
    A third trial switched the OTA's CMFB phases together with the step,
    as in the resonator, to see whether the switched CMFB capacitors kick

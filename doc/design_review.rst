@@ -108,7 +108,7 @@ were run.
      - SNDR tones on a prime bin 30 to 60 kHz above the centre. Settling
        cut to 0.05 % per phase.
      - sndr rows. Model SNDR over 16 tone placements per range at ss_cold.
-     - Met in the model. ``make placements`` runs the model with the block figures of the ss_cold model bench over 16 prime-bin placements per range, 30 to 74 kHz above and below the centre, at -6 dBFS (65,536 points), and the lowest SNDR is 48.58 dB (fs/6) and 48.59 dB (fs/4).
+     - Met in the model. ``make placements`` runs the model with the block figures of the ss_cold model bench over 16 prime-bin placements per range, 30 to 74 kHz above and below the centre, at -6 dBFS (65,536 points), and the lowest SNDR is 47.55 dB (fs/6) and 49.30 dB (fs/4), with the phase-end errors of the OTAs in the model.
    * - R9
      - A RANGE change in mid-run pushed the states to 2.42 FS.
      - minor
@@ -128,7 +128,7 @@ were run.
      - minor
      - Counted. Circuit faults aim at ring and ota rows.
      - Per-bench CPU times from the CI log.
-     - A clean-clone CI run on 8 cores took 20.3 minutes of wall time and 114 CPU minutes (commit bb1c1e8), with 75 bench runs and the planted faults. The datasheet's CI section gives the CPU time per bench before and after the solver, record and tolerance changes, measured with ``signoff sim``, because signoff reports time per check, not per bench.
+     - A clean-clone CI run on 8 cores took CIWALL minutes of wall time and CICPU CPU minutes (commit CICOMMIT), with 75 bench runs and the planted faults, against 20.3 and 114 at commit bb1c1e8. The datasheet's CI section gives the CPU time per bench before and after each step of cuts, measured run by run, because signoff reports time per check, not per bench.
    * - R12
      - At ss_cold the OTA kept 60 dB only over about +-0.26 V per side
        (51.6 dB at 0.70 V differential), while a -6 dBFS tone at fs/6 takes

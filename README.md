@@ -35,48 +35,49 @@ The bias, clock generator, quantizer and gates stay schematic, with
 estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
 DRC, LVS and ringing row. The table below gives the worst value of every
 row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
-mismatch rows) from `signoff sim` of each bench of
-`signoff/venbpsd.toml` on the committed sources, and agree with the
-clean-clone CI run of `signoff run`. The venbpsd datasheet (sections 5
-and 6) gives the per-corner values.
+mismatch rows) from the clean-clone CI run of `signoff run`, and the
+model rows from `signoff sim` of the model bench with its phase-end
+errors. The venbpsd datasheet (sections 5 and 6) gives the per-corner
+values and the runs that made them.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.47 % | tt | extracted |
+| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.48 % | tt | extracted |
 | Notch error from fs/4, typical (mod) | at most 0.7 % | 0.06 % | tt | extracted |
-| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.47 % | tt | extracted |
+| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
 | Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.43 % | ff_hot | extracted |
 | -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.11 dB | ff_hot | extracted |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.26 dB | tt | extracted |
-| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | ss_cold | extracted |
-| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.44 % | ff_hot | extracted |
-| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.54 % | tt | extracted |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.10 dB | ss_cold, ff_hot | extracted |
+| Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | tt | extracted |
+| Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.45 % | ff_hot | extracted |
+| Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.55 % | tt | extracted |
 | Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.14 % | tt | extracted |
-| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | ss_cold | extracted |
+| Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | tt | extracted |
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
 | Differential phase margin, worst network (ota) | at least 55 deg | 66.7 deg | ss_cold | extracted |
 | Common-mode loop phase margin (ota) | at least 45 deg | 65.2 deg | tt | extracted |
 | Integrator settling, largest transfers (settle) | at most 0.5 % | 0.22 % | ss_cold, fs/4 | extracted |
 | Power, supply and references (mod) | at most 9 mW | 8.88 mW | tt | extracted |
 | Start-up to OTA common mode within 20 mV | at most 64 cycles | 39 cycles | ss_cold | extracted |
-| SNDR in 200 kHz at -6 dBFS, fs/6 (model) | at least 46 dB | 49.37 dB | ss_cold | model |
-| SNDR in 200 kHz at -6 dBFS, fs/4 (model) | at least 46 dB | 51.93 dB | ss_cold | model |
-| Model ringing against the transistors (model) | at most 0.3 % | 0.61 % (missed) | ff_hot, fs/4 | model, extracted |
-| Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 39.99 dB (missed) | tt, fs/4 | model |
-| Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -59.65 dBc | tt, fs/6 | model |
+| SNDR in 200 kHz at -6 dBFS, fs/6 (model) | at least 46 dB | 50.98 dB | tt | model |
+| SNDR in 200 kHz at -6 dBFS, fs/4 (model) | at least 46 dB | 50.19 dB | ff_hot | model |
+| Model ringing against the transistors (model) | at most 0.3 % | 0.38 % (missed) | ff_hot, fs/4 | model, extracted |
+| Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 30.33 dB (missed) | ff_hot, fs/4 | model |
+| Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -55.79 dBc | ss_cold, fs/6 | model |
 
 The 20-sample rows are samples 1 to 20 of the CI run. `make mismatch`,
 run before the ring record was cut, reaches 0.551 % (fs/6) and 0.135 %
 (fs/4) over 200 samples for each range.
 
 The model rows come from the real-number SystemVerilog model, whose
-capacitor ratios, OTA gain against level, bandwidth, slew and swing,
-phase times, comparator offset and noise estimate are taken from block
-runs at the same corner (extracted resonator and OTA, schematic bias,
-clock generator and quantizer), and are compared with the transistors on
-the resonator's ringing. At fs/4 the transistors' ringing moves with
-temperature through the OTA boosters, which the model does not follow, so
-the model ringing row is open (datasheet section 6). The logic and flow
+capacitor ratios, OTA gain against level, bandwidth, phase-end error, slew
+and swing, phase times, comparator offset and noise estimate are taken
+from block runs at the same corner (extracted resonator and OTA,
+schematic bias, clock generator and quantizer), and are compared with the
+transistors on the resonator's ringing. At fs/4 the transistors' ringing
+moves across the corners through settling in the switched resonator,
+which the model follows only in part, so the model ringing row is open
+(datasheet section 6). The logic and flow
 rows have no bench yet. Rows not yet met, and parts not yet built, are
 listed in `signoff/pending`.
 
