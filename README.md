@@ -92,8 +92,8 @@ make test    # measurement tests, the drawn core, signoff run on every configura
 draw the resonator and OTA with `make layout` and extract them with
 `make pex` first. `make sim` runs the two ranges side by side and prints
 the wall time of the two runs. On a fresh clone with an empty HOME, on 8
-cores shared with other simulations, the runs took 381 s and the whole
-`make sim` 396 s. The project needs these tools on PATH: ngspice 45,
+cores with no other jobs, the runs took 347 s and the whole `make sim`
+360 s. The project needs these tools on PATH: ngspice 45,
 xschem, Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU
 make and `signoff`, the project's sign-off command. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
