@@ -608,10 +608,12 @@ All                              75, 75                            6626, 4776
 The second step leaves 72 % of the CPU time of the first, and the two
 together leave 49 % of the time at commit 6d00e15 (0.682 times 0.721).
 A whole clean-clone CI (``.ci/run``, empty HOME, 8 cores, no other jobs)
-took CITIME. Its longest runs took 284 to 324 s (mod), 207 to 230 s
-(settle), 141 to 154 s (model), 85 to 91 s (start-up) and at most 32 s
-(ring) of wall time, each within a quarter of its time-out (10 minutes
-for mod, 7.5 minutes for the others).
+took 13.2 minutes of wall time and 81.5 CPU minutes at commit fc4d373,
+and 14.4 and 91.3 at commit 1fe5825, against 20.3 and 114 at commit
+bb1c1e8. Over both runs the longest runs took 284 to 369 s (mod), 207 to
+266 s (settle), 136 to 154 s (model), 85 to 106 s (start-up) and at most
+40 s (ring) of wall time, each within a quarter of its time-out
+(10 minutes for mod, 7.5 minutes for the others).
 
 The figures at the measured corners are given below at commit 6d00e15,
 after the first step (``signoff sim``) and after the second (clean-clone

@@ -623,5 +623,8 @@ that showed them.
    the boosters. Every eps moved by less than 5e-5, so this was not
    taken. The OTA in its own network therefore accounts for about a
    third of the fs/4 spread, and the rest arises only in the switched
-   resonator as a whole. With three attempts recorded, model_ring stays
-   open at 0.38 % until the booster redesign.
+   resonator as a whole. Three attempts are recorded: the single pole
+   from the AC crossover (0.61 %), the measured phase-end error
+   (0.384 %, kept) and the phase-end error with the CMFB phases
+   switching (no change). model_ring stays open at 0.384 % until the
+   booster redesign.

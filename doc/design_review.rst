@@ -128,7 +128,7 @@ were run.
      - minor
      - Counted. Circuit faults aim at ring and ota rows.
      - Per-bench CPU times from the CI log.
-     - A clean-clone CI run on 8 cores took CIWALL minutes of wall time and CICPU CPU minutes (commit CICOMMIT), with 75 bench runs and the planted faults, against 20.3 and 114 at commit bb1c1e8. The datasheet's CI section gives the CPU time per bench before and after each step of cuts, measured run by run, because signoff reports time per check, not per bench.
+     - A clean-clone CI run on 8 cores took 14.4 minutes of wall time and 91.3 CPU minutes (commit 1fe5825), with 75 bench runs and the planted faults, against 20.3 and 114 at commit bb1c1e8. The datasheet's CI section gives the CPU time per bench before and after each step of cuts, measured run by run, because signoff reports time per check, not per bench.
    * - R12
      - At ss_cold the OTA kept 60 dB only over about +-0.26 V per side
        (51.6 dB at 0.70 V differential), while a -6 dBFS tone at fs/6 takes
