@@ -717,6 +717,16 @@ proc blocks::network_phase {network} {
     return [lindex [dict get $network_table $network] 4]
 }
 
+# Deck lines that place the OTA in a network
+proc blocks::network_alters {network} {
+    set phase [network_phase $network]
+    return [join [list \
+        "alterparam cs = [network_capacitance $network]" \
+        "alterparam cl = [network_load $network]" \
+        "alterparam ph1v = [expr {$phase == 1}]" \
+        "alterparam ph2v = [expr {$phase == 2}]"] \n]
+}
+
 # ===========================================================================
 # Block runs
 # ===========================================================================
@@ -769,19 +779,12 @@ alter vib acmag = 0
     set text [string map [list VODCOUNT [llength $levels] VODSET [join $assignments \n]] $text]
 
     foreach network $networks {
-        set cs [network_capacitance $network]
-        set cl [network_load $network]
-        set phase [network_phase $network]
         set cf [expr {10 * $blocks::unit_network}]
-        set vstep [expr {4.0 * $v_edge * $cf / $cs}]
-        append text [string map [list NET $network CS $cs CL $cl \
-            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP $vstep \
-            VSTART [expr {-2.0 * $v_edge}]] {
+        set vstep [expr {4.0 * $v_edge * $cf / [network_capacitance $network]}]
+        append text [string map [list NET $network ALTERS [network_alters $network] \
+            VSTEP $vstep VSTART [expr {-2.0 * $v_edge}]] {
 * ---------------------------------------------------------------- NET
-alterparam cs = CS
-alterparam cl = CL
-alterparam ph1v = P1
-alterparam ph2v = P2
+ALTERS
 alterparam vod = 0
 alterparam vstep = 0
 reset
@@ -883,15 +886,11 @@ proc blocks::small_step_run {} {
     set directory [run_folder small]
     set control {}
     foreach network $networks {
-        set cs [network_capacitance $network]
         set cf [expr {10 * $blocks::unit_network}]
-        set phase [network_phase $network]
-        append control [string map [list NET $network CS $cs CL [network_load $network] \
-            P1 [expr {$phase == 1}] P2 [expr {$phase == 2}] VSTEP [expr {$small_step * $cf / $cs}]] {
-alterparam cs = CS
-alterparam cl = CL
-alterparam ph1v = P1
-alterparam ph2v = P2
+        set vstep [expr {$small_step * $cf / [network_capacitance $network]}]
+        append control [string map [list NET $network ALTERS [network_alters $network] \
+            VSTEP $vstep] {
+ALTERS
 alterparam vod = 0
 alterparam vstep = VSTEP
 reset
