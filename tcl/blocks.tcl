@@ -229,10 +229,11 @@ proc blocks::require {values names {source run}} {
 
 # Slew rate of a step, between 20 % and 80 % of the way from the value
 # before the step (at start) to the value at the end
-proc blocks::slew_rate {time values start} {
+# Value at start, last value and the step between them, of a step waveform
+proc blocks::step_ends {time values start} {
     set count [llength $time]
     if {$count < 3 || $count != [llength $values]} {
-        error "slew needs a waveform of at least three points and equal lengths"
+        error "a step needs a waveform of at least three points and equal lengths"
     }
     measure::check_samples $values
     set initial [lindex [measure::sample $time $values [list $start]] 0]
@@ -241,6 +242,11 @@ proc blocks::slew_rate {time values start} {
     if {abs($step) < 1e-3} {
         error "no step to measure (from $initial to $final)"
     }
+    return [list $initial $final $step]
+}
+
+proc blocks::slew_rate {time values start} {
+    lassign [step_ends $time $values $start] initial final step
     set edge [expr {$step > 0 ? "rising" : "falling"}]
     set low  [expr {$initial + 0.2 * $step}]
     set high [expr {$initial + 0.8 * $step}]
@@ -258,22 +264,12 @@ proc blocks::slew_rate {time values start} {
 # positive past it. The last point stands for the final value, so the record
 # must run on for at least twice the phase.
 proc blocks::phase_end_error {time values start duration} {
-    set count [llength $time]
-    if {$count < 3 || $count != [llength $values]} {
-        error "phase-end error needs a waveform of at least three points and equal lengths"
-    }
-    measure::check_samples $values
+    lassign [step_ends $time $values $start] initial final step
     if {$duration <= 0.0} {
         error "phase time must be positive, got $duration"
     }
     if {[lindex $time end] < $start + 2.0 * $duration} {
         error "step record ends at [lindex $time end] s, before twice the phase after its start"
-    }
-    set initial [lindex [measure::sample $time $values [list $start]] 0]
-    set final [lindex $values end]
-    set step [expr {$final - $initial}]
-    if {abs($step) < 1e-3} {
-        error "no step to measure (from $initial to $final)"
     }
     set end [lindex [measure::sample $time $values [list [expr {$start + $duration}]]] 0]
     return [expr {($end - $final) / $step}]
@@ -778,8 +774,8 @@ alter vib acmag = 0
     }
     set text [string map [list VODCOUNT [llength $levels] VODSET [join $assignments \n]] $text]
 
+    set cf [expr {10 * $blocks::unit_network}]
     foreach network $networks {
-        set cf [expr {10 * $blocks::unit_network}]
         set vstep [expr {4.0 * $v_edge * $cf / [network_capacitance $network]}]
         append text [string map [list NET $network ALTERS [network_alters $network] \
             VSTEP $vstep VSTART [expr {-2.0 * $v_edge}]] {
@@ -885,8 +881,8 @@ proc blocks::small_step_run {} {
     variable small_step
     set directory [run_folder small]
     set control {}
+    set cf [expr {10 * $blocks::unit_network}]
     foreach network $networks {
-        set cf [expr {10 * $blocks::unit_network}]
         set vstep [expr {$small_step * $cf / [network_capacitance $network]}]
         append control [string map [list NET $network ALTERS [network_alters $network] \
             VSTEP $vstep] {
