@@ -446,17 +446,20 @@ that showed them.
    step to the print step (0.25 ns in ring and mod, 0.1 ns in start-up and
    0.05 ns in settle and the clock block run). With the maximum at 0.5 ns
    (ring, mod, start-up) and 0.2 ns (settle, clock) the step control
-   works from the truncation error alone. The ring figure carries its own
-   numerical error: at a relative tolerance of 1e-4 the ring deck reads
-   0.4924 % and 0.0761 % at tt, against 0.4837 % and 0.0581 % at 1e-3.
-   The ring record now ends 26 cycles after the kick, which leaves 24
-   samples to the fit. Refitted on their first 24 samples, the 46 ring
-   runs of a CI moved by at most 0.0081 points. Both changes together
-   moved the six corner figures of the ring bench by -0.0065 to +0.0124
-   points (0.4837 to 0.4912 % at tt fs/6, 0.4378 to 0.4502 % at ff_hot
-   fs/4), and at tt towards the tighter tolerance. The settle errors moved by at most 0.0013 points, the
-   start-up count not at all, the mod notch by at most 0.0044 points and
-   power by 0.001 mW. A 1 ns maximum saved nothing more in the ring deck
+   works from the truncation error alone. Every figure in this note is
+   from the extracted resonator and OTA, on copies of the run folders of
+   the CI of commit bb1c1e8 and in the CI of commit fc4d373. The ring
+   figure carries its own numerical error. At a relative tolerance of
+   1e-4 the ring deck reads 0.4924 % and 0.0761 % at tt, against
+   0.4837 % and 0.0581 % at 1e-3. The ring record now ends 26 cycles
+   after the kick, which leaves 24 samples to the fit. Refitted on their
+   first 24 samples, the 46 ring runs of a CI moved by at most 0.0081
+   points. Both changes together moved the six corner figures of the
+   ring bench by -0.0065 to +0.0124 points (0.4837 to 0.4912 % at tt
+   fs/6, 0.4378 to 0.4502 % at ff_hot fs/4), and at tt towards the
+   tighter tolerance. The settle errors moved by at most 0.0013 points,
+   the start-up count not at all, the mod notch by at most 0.0044 points
+   and power by 0.001 mW. A 1 ns maximum saved nothing more in the ring deck
    and moved the mod notch by 0.01 points. Device bypass
    (``.options bypass=1``) cut a ring run by 16 % but moved it from
    0.4837 % to 0.3244 %, and a relative tolerance of 2e-3 moved it by
