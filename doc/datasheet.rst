@@ -17,14 +17,45 @@ bank moves the notch, and C0 C1 is a ratio of whole 5 x 5 um MIM units. The
 signal transfer function is exactly 1, because every input branch samples u
 at the end of PH2.
 
+The block diagram is given below. The resonator holds both integrators,
+OTA1 and OTA2 and the C1 bank, and is drawn in Magic. The adder (OTA3) and
+the quantizer close the loop, and the control logic sits between the pins
+RANGE, RST_N and DOUT and the loop.
+
+::
+
+   INP/INN ---+-------------------------+------------------+
+              |                         |                  |
+              v                         v                  v
+        +-----------+  x1   +-----------+         +-------+  v   +-----------+  Y
+        | INT1      |------>| INT2      |  x1 --->| ADDER |----->| QUANTIZER |---+
+        | A0/B0     |<------| C0, A1/B1 |         | OTA3  |      | StrongARM |   |
+        | OTA1      | C1 w  | OTA2      |         +-------+      | SR latch  |   |
+        +-----------+       +-----------+                        +-----------+   |
+          resonator: OTA1, OTA2, C1 bank      Y, YB, VALID to the DAC switches   |
+              ^        ^                                                         v
+              |        |  RANGE_S, RES_RST_N   +--------------+                  |
+              |        +-----------------------| venbpsd_ctrl |<-----------------+
+              |                                |  sky130_fd_  |--> DOUT
+   CLK --> clkgen --> PH1, PH1D, PH2, PH2D,    |  sc_hd cells |<-- RANGE, RST_N
+                      inverses, CKQ            +--------------+
+   IBIAS --> bias --> VBN, VBNC, VBP, VBPC, VCMI
+
 Each period n holds PH1(n) and then PH2(n). INT1 integrates its A0/B0 charge
 in PH1 and its C1 charge in PH2, INT2 integrates in PH1 and holds in PH2, and
 the adder tracks A2 u + x1 in PH2. The StrongARM latch decides as PH2 ends,
 and its SR latch holds Y through the next reset. The DAC switches are gated
-by PH1D and VALID, and the adder reset waits for VALID.
+by PH1D and VALID, and the adder reset waits for VALID. The control logic
+takes RANGE through a synchroniser so that the C1 bank changes at the start
+of PH1, holds both integrators in reset for four periods after the reset
+is released and after every change of range, and registers Y on the
+falling edge of CLK into DOUT.
 
-2. Ports
---------
+2. Ports and operating conditions
+---------------------------------
+
+2.1 Ports
+~~~~~~~~~
 
 The top level is the SPICE subcircuit venbpsd, with the ports below.
 
@@ -39,10 +70,51 @@ VREFN      input      DAC reference, 0.4 V
 VCM        input      output common mode, 0.9 V
 IBIAS      input      20 uA into the pin
 CLK        input      30 MHz, 50 % duty, PH1 while high
-RANGE      input      0 selects fs/6, 1 selects fs/4
-RST_N      input      low resets both integrators
-DOUT       output     quantizer output, high for a positive decision
+RANGE      input      0 selects fs/6, 1 selects fs/4, asynchronous
+RST_N      input      low resets the logic and both integrators, asynchronous
+DOUT       output     quantizer output, high for a positive decision,
+                      changes after the falling edge of CLK
 =========  =========  =====================================================
+
+2.2 Operating conditions
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of section 5 holds over the conditions below. The sign-off
+corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V) and ff_hot (ff,
+85 C, 1.9 V), and the crossings of section 5.4 cover the other ends.
+
+=========================  ===================  ======================
+Condition                  Range                Note
+=========================  ===================  ======================
+Supply VDD                 1.7 to 1.9 V
+Temperature                -40 to 85 C
+Sample rate fs             30 MHz               CLK, 0.3 ns edges
+Input common mode          0.9 V                VCM
+Full scale                 1 V differential     VREFP - VREFN
+Bias current               20 uA                IBIAS
+DOUT load                  100 fF               bench value
+=========================  ===================  ======================
+
+2.3 Modes
+~~~~~~~~~
+
+The modes are set by RANGE and RST_N, as given below.
+
+==================  =====================================================
+Mode                Behaviour
+==================  =====================================================
+Reset               RST_N low clears every register of the logic at once
+                    and holds both integrators at VCM. DOUT is low.
+Start               two rising CLK edges after RST_N rises the logic
+                    leaves reset, and the integrators are released four
+                    periods later.
+fs/6                RANGE low for at least three periods, C1 = 1
+fs/4                RANGE high for at least three periods, C1 = 2
+Range change        the C1 bank changes at the start of PH1, three rising
+                    edges after the pin, and both integrators are held in
+                    reset for the next four periods, so the first bits
+                    after a change are not valid.
+==================  =====================================================
 
 3. Capacitors
 -------------
@@ -125,6 +197,31 @@ VCM switches are transmission gates, because a low-Vt NMOS at 0.9 V reads
 6.0 kohm at ss_cold (make ron). The quantizer decides within 1.79 ns of PH2
 falling with 10 mV at ss_cold, and VALID follows within 2.05 ns (make
 quantizer).
+
+The control logic venbpsd_ctrl (rtl/venbpsd_ctrl.sv) is synthesised to
+sky130_fd_sc_hd cells and runs as those cells, at transistor level, in the
+mod and start-up benches. Its registers are given below. Every register
+is cleared by the synchronised reset, which is asserted at once by RST_N
+and released on the second rising edge of CLK.
+
+==============  ========  ==========================================
+Register        Clock     Function
+==============  ========  ==========================================
+reset_meta      CLK rise  first reset synchroniser stage
+reset_sync_n    CLK rise  synchronised reset, active low
+range_meta      CLK rise  first RANGE synchroniser stage
+range_sync      CLK rise  second RANGE synchroniser stage
+RANGE           CLK rise  C1 select into the resonator
+remaining       CLK rise  periods of integrator reset left, 2 bits
+RES_RST_N       CLK rise  integrator reset into the resonator, active low
+DOUT            CLK fall  output register
+==============  ========  ==========================================
+
+RANGE sits one register behind the synchroniser, so that the C1 select
+and the integrator reset change on the same rising edge, and the change is
+detected between two settled registers. RES_RST_N comes straight from a
+register, so it cannot glitch into the reset switches while the counter
+changes.
 
 5. Results
 ----------

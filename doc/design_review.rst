@@ -22,7 +22,8 @@ The table below lists every finding with its covering test. Rows R12 to R18
 come from a later review of the first whole circuit, in which the landed
 netlists, benches and documents were read against the specification and the
 plan, and one ota bench, one DC sweep of the OTA and the ideal loop equations
-were run.
+were run. Rows R19 to R22 come from a review of the drawn and extracted
+core and of the model and logic plan.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +197,42 @@ were run.
        crossover voids the run.
      - The schematics themselves, ota bench.
      - Met. Every leaf schematic is drawn by hand and the generator is removed. The ota bench opens the common-mode loop between ota_core and ota_cmfb, and a network with no crossover voids the run.
+   * - R19
+     - The drawn resonator does not keep the ratio of whole units. Summed
+       by branch from the extracted netlist, C0/Ci2 is -0.86 % and C0 C1 at
+       range 0 is -0.57 % (about -0.32 % of the fs/6 notch), and the C1
+       step is 2.0127. The top-plate wiring of Ci1 and Ci2 and the C0 cross
+       term are the largest terms.
+     - serious
+     - Every unit gets the same top-plate stub and the same overlap of its
+       own bottom plate, top-plate tracks are shielded from other
+       branches' bottom plates, and P and N are drawn as mirror images.
+     - Effective ratios summed from the extracted netlist, recorded in the
+       datasheet; ring and notch rows on the extracted core; make mismatch.
+     - Open. The drawn core is unchanged, and the extracted fs/6 ringing
+       error stays at 0.48 to 0.49 %.
+   * - R20
+     - Each booster's unity gain (about 49 MHz at ff, 85 C, 1.7 V) sits
+       below the main loop's closed-loop bandwidth (about 85 MHz), so the
+       boost's doublet falls below the crossover and leaves a slow tail.
+       INT2 settles to 0.70 % (ss) and 1.01 % (ff) at 85 C, 1.7 V.
+     - serious
+     - Put each booster's unity gain at least 1.5 times above the main
+       loop's closed-loop bandwidth at 85 C and below the folding-node
+       pole, and measure the booster loop's own margin.
+     - booster_pm row from the ota bench at every corner; settle rows of
+       the project's own at 85 C, 1.7 V; make crossings.
+     - Open. The ota bench does not break the booster loops yet, so
+       booster_pm stands in the pending list.
+   * - R21
+     - Power has 1.3 % of margin (8.88 mW at tt against 9 mW), because
+       each tail carries 14 % more than its mirror ratio gives, and the
+       booster fix and the control logic must fit in it.
+     - minor
+     - Set each tail by a diode at the tail's own drain voltage (or
+       cascode it), take back the excess, and record power at 1.9 V.
+     - power row at tt; power at 1.9 V recorded.
+     - Open. The tails are unchanged.
    * - R22
      - The control logic drove an active-high RST into the resonator,
        whose port is RST_N, and the model was a portless loop with RANGE
