@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout pex plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
+.PHONY: all netlists layout pex plots-layout plots sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
 
 all: netlists
 
@@ -51,6 +51,24 @@ pex: layout
 plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/resonator.gds doc/resonator_layout.png 1600
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
+
+# ---------------------------------------------------------------- datasheet plots
+# mod, ota, ring and model benches at tt into build/plots, then the PNG files
+# in doc/. signoff sim exits 1 on any missed row (booster_pm is not printed
+# yet), so plots.tcl checks each run's own files instead of the exit status.
+PLOT_DIR := build/plots
+
+plots: pex plots-layout
+	@rm -rf $(PLOT_DIR) && mkdir -p $(PLOT_DIR)
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) mod --corner tt -j 2 --out $(PLOT_DIR)/mod > $(PLOT_DIR)/mod.log 2>&1 & mod=$$!; \
+	for bench in ota ring model; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j 1 --out $(PLOT_DIR)/$$bench > $(PLOT_DIR)/$$bench.log 2>&1; \
+	  echo "signoff sim $$bench: exit $$?, $(PLOT_DIR)/$$bench.log"; \
+	done; \
+	wait $$mod; echo "signoff sim mod: exit $$?, $(PLOT_DIR)/mod.log"; \
+	tclsh benches/plots.tcl $(PLOT_DIR) doc | tee $(PLOT_DIR)/plots.txt; status=$${PIPESTATUS[0]}; \
+	echo "make plots: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 # ---------------------------------------------------------------- main job
 # the whole modulator at the typical corner, both ranges side by side

@@ -180,6 +180,8 @@ while k lt n
   let mcm = mag(tcm)
   let pdm = 180 + cph(tdm)*180/pi
   let pcm = 180 + cph(tcm)*180/pi
+  set loopfile = ota_loop_{$&k}.txt
+  wrdata $loopfile mdm pdm
 
   * a failed meas leaves its vector as it was, so each is preset to a value
   * that no crossover can take and checked; a network without a crossover

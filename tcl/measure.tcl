@@ -449,6 +449,34 @@ proc measure::ring_fit {samples} {
     return [pole_pair $a1 $a2]
 }
 
+# Damped sinusoid through ringing samples, on the poles of ring_fit:
+# x(n) = d + r^n (a cos(2 pi f n) + b sin(2 pi f n)), returned as {f r a b d}
+proc measure::ring_wave {samples} {
+    variable pi
+    lassign [ring_fit $samples] frequency radius
+    set rows {}
+    set n 0
+    foreach value $samples {
+        set envelope [expr {$radius ** $n}]
+        set phase [expr {2.0 * $pi * $frequency * $n}]
+        lappend rows [list [expr {$envelope * cos($phase)}] [expr {$envelope * sin($phase)}] 1.0]
+        incr n
+    }
+    lassign [least_squares $rows $samples] a b offset
+    return [list $frequency $radius $a $b $offset]
+}
+
+# Value of a ring_wave at sample index n, which need not be whole
+proc measure::ring_wave_at {wave n} {
+    variable pi
+    if {[llength $wave] != 5} {
+        error "a ringing wave needs frequency, radius, a, b and offset, got $wave"
+    }
+    lassign $wave frequency radius a b offset
+    set phase [expr {2.0 * $pi * $frequency * $n}]
+    return [expr {$offset + $radius ** $n * ($a * cos($phase) + $b * sin($phase))}]
+}
+
 proc measure::ring_error_pct {samples centre} {
     lassign [ring_fit $samples] frequency radius
     return [error_pct $frequency $centre]
@@ -489,6 +517,72 @@ proc measure::centre {range} {
         1 { return 0.25 }
         default { error "range must be 0 or 1, got $range" }
     }
+}
+
+# ===========================================================================
+# Loop gain
+# ===========================================================================
+
+# First fall of |T| through 1 and the phase there, both interpolated
+# linearly in log frequency with |T| in dB. Returns {frequency phase}.
+proc measure::crossover {frequency magnitude phase} {
+    set count [llength $frequency]
+    if {$count < 2 || [llength $magnitude] != $count || [llength $phase] != $count} {
+        error "loop gain needs two or more points and equal lengths,\
+               has $count, [llength $magnitude] and [llength $phase]"
+    }
+    foreach column [list $frequency $magnitude $phase] {
+        check_samples $column
+        foreach value $column {
+            if {[nan_or_inf $value]} {
+                error "loop gain holds $value"
+            }
+        }
+    }
+    set previous 0.0
+    foreach f $frequency m $magnitude {
+        if {$f <= $previous} {
+            error "loop gain frequencies must rise from above zero, $f follows $previous"
+        }
+        if {$m <= 0.0} {
+            error "loop gain magnitude $m at $f Hz is not positive"
+        }
+        set previous $f
+    }
+
+    for {set k 1} {$k < $count} {incr k} {
+        set m0 [lindex $magnitude $k-1]
+        set m1 [lindex $magnitude $k]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set g0 [expr {20.0 * log10($m0)}]
+            set g1 [expr {20.0 * log10($m1)}]
+            set part [expr {$g0 / ($g0 - $g1)}]
+            set f0 [expr {log10([lindex $frequency $k-1])}]
+            set f1 [expr {log10([lindex $frequency $k])}]
+            set p0 [lindex $phase $k-1]
+            set p1 [lindex $phase $k]
+            return [list [expr {10.0 ** ($f0 + $part * ($f1 - $f0))}] [expr {$p0 + $part * ($p1 - $p0)}]]
+        }
+    }
+    error "loop gain never falls through 1 between [lindex $frequency 0] and [lindex $frequency end] Hz"
+}
+
+# The entry {name value ...} with the lowest value, first of equals
+proc measure::lowest {entries} {
+    if {[llength $entries] == 0} {
+        error "nothing to pick the lowest of"
+    }
+    set best {}
+    foreach entry $entries {
+        set value [lindex $entry 1]
+        if {![string is double -strict $value] || [nan_or_inf $value]} {
+            error "entry [lindex $entry 0] has no number: $value"
+        }
+        if {$best eq "" || $value < [lindex $best 1]} {
+            set best $entry
+        }
+    }
+    return $best
 }
 
 # ===========================================================================

@@ -250,12 +250,39 @@ proc figures::sndr_run {workdir range params level_db {bin {}} {count 0}} {
     return [sndr_db $bits $bin [measure::centre $range] [expr {$band / $fs}]]
 }
 
-proc figures::dr_run {workdir range params} {
-    variable dr_levels
+# SNDR at each input level, levels checked before any run
+proc figures::sndr_sweep {workdir range params levels} {
+    if {[llength $levels] == 0} {
+        error "no input levels to sweep"
+    }
+    foreach level $levels {
+        if {![string is double -strict $level] || [measure::nan_or_inf $level] || $level > 0.0} {
+            error "sweep level $level is not a number of dBFS at or below full scale"
+        }
+    }
     set sndrs {}
-    foreach level $dr_levels {
+    foreach level $levels {
         lappend sndrs [sndr_run $workdir $range $params $level]
     }
+    return $sndrs
+}
+
+# SNDR of a sweep at one of its levels
+proc figures::sweep_at {levels sndrs level} {
+    if {[llength $levels] != [llength $sndrs]} {
+        error "sweep has [llength $levels] levels and [llength $sndrs] SNDR values"
+    }
+    foreach swept $levels sndr $sndrs {
+        if {[string is double -strict $swept] && abs($swept - $level) < 1e-9} {
+            return $sndr
+        }
+    }
+    error "level $level dBFS is not in the sweep ([join $levels {, }])"
+}
+
+proc figures::dr_run {workdir range params} {
+    variable dr_levels
+    set sndrs [sndr_sweep $workdir $range $params $dr_levels]
     return [list [dynamic_range_db $dr_levels $sndrs] $sndrs]
 }
 

@@ -115,3 +115,29 @@ test notch_fit_real_poles {
     lassign [notch_sequence 0.7 -0.1 200] x1 u y
     expect_error "real poles" {measure::notch_fit $x1 $u $y} "*poles are real*"
 }
+
+test ring_wave_known_curve {
+    # 0.1 r^n cos(2 pi f n + 0.4) + 0.02 has a = 0.1 cos 0.4, b = -0.1 sin 0.4
+    set samples {}
+    foreach value [ringing 0.1672 0.995 40] {
+        lappend samples [expr {$value + 0.02}]
+    }
+    set wave [measure::ring_wave $samples]
+    lassign $wave frequency radius a b offset
+    expect_close frequency $frequency 0.1672 1e-9
+    expect_close radius $radius 0.995 1e-9
+    expect_close a $a [expr {0.1 * cos(0.4)}] 1e-9
+    expect_close b $b [expr {-0.1 * sin(0.4)}] 1e-9
+    expect_close offset $offset 0.02 1e-9
+
+    # between samples the curve follows the same expression
+    set pi [expr {acos(-1.0)}]
+    set expected [expr {0.1 * 0.995 ** 10.5 * cos(2.0 * $pi * 0.1672 * 10.5 + 0.4) + 0.02}]
+    expect_close "at n = 10.5" [measure::ring_wave_at $wave 10.5] $expected 1e-9
+}
+
+test ring_wave_bad_inputs {
+    expect_error "garbled" {measure::ring_wave {0.1 0.2 abc 0.3 0.1 0.0}} "*not a number*"
+    expect_error "short" {measure::ring_wave {0.1 -0.05 -0.08}} "*needs more than*"
+    expect_error "wave" {measure::ring_wave_at {0.16 0.99 0.1} 3} "*needs frequency*"
+}

@@ -241,3 +241,25 @@ test bench_refuses_bad_file {
     expect_error "NaN file" {exec tclsh $bench [file join $cases model_params_nan.txt] 2>@1} "*not a number*"
     expect_error "no file" {exec tclsh $bench [file join $cases no_such_params.txt] 2>@1} "*cannot read*"
 }
+
+test sndr_sweep_order {
+    # each level keeps its own SNDR whichever order the sweep runs in
+    set up [figures::sndr_sweep [file join $work sweep] 0 {} {-20.0 -6.0}]
+    set down [figures::sndr_sweep [file join $work sweep] 0 {} {-6.0 -20.0}]
+    expect_close "-20 dBFS" [lindex $up 0] [lindex $down 1] 0
+    expect_close "-6 dBFS" [lindex $up 1] [lindex $down 0] 0
+    expect_close "single run" [lindex $up 1] [figures::sndr_run [file join $work sweep] 0 {} -6.0] 0
+    expect_close "picked" [figures::sweep_at {-20.0 -6.0} $up -6] [lindex $up 1] 0
+    if {[lindex $up 1] < [lindex $up 0] + 6.0} {
+        error "SNDR rises only from [lindex $up 0] to [lindex $up 1] dB over 14 dB of input"
+    }
+}
+
+test sndr_sweep_bad_inputs {
+    expect_error "none" {figures::sndr_sweep [file join $work sweep] 0 {} {}} "*no input levels*"
+    expect_error "garbled" {figures::sndr_sweep [file join $work sweep] 0 {} {-6 abc}} "*not a number*"
+    expect_error "above full scale" {figures::sndr_sweep [file join $work sweep] 0 {} {-6 3}} "*at or below full scale*"
+    expect_error "NaN" {figures::sndr_sweep [file join $work sweep] 0 {} {NaN}} "*not a number*"
+    expect_error "missing level" {figures::sweep_at {-20 -12} {10.0 30.0} -6} "*not in the sweep*"
+    expect_error "lengths" {figures::sweep_at {-20 -6} {10.0} -6} "*2 levels and 1*"
+}
