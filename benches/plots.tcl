@@ -233,11 +233,12 @@ foreach range $ranges {
         lappend curve [expr {1e3 * [measure::ring_wave_at $wave [expr {$step / 8.0}]]}]
     }
     set samples [lmap value $x1 {expr {1e3 * $value}}]
+    set peak [tcl::mathfunc::max {*}[lmap value $curve {expr {abs($value)}}]]
     puts [format "range %d: %.6f fs, error %.3f %% from %s, radius %.5f, %d samples" $range \
               $frequency $error_pct [expr {$range ? "fs/4" : "fs/6"}] $radius [llength $x1]]
     lappend panels [dict create \
         title [format "%s: %.5f fs, error %.2f %%" [dict get $range_names $range] $frequency $error_pct] \
-        x_label "Cycle n" y_label "x1 (mV)" \
+        x_label "Cycle n" y_label "x1 (mV)" y_range [list [expr {-1.1 * $peak}] [expr {1.6 * $peak}]] \
         traces [list [dict create label "damped sinusoid fit" x $fine y $curve colour #7a7a7a] \
                      [dict create label "x1(n), end of PH2" x $cycles y $samples style points colour #1f5fa8]]]
 }
