@@ -466,6 +466,27 @@ that showed them.
    0.04 points, so neither was taken. The clock block run's phase times
    moved by 14 and 20 ps.
 
+6.15 Loop-gain injection on the extracted OTA
+   The ota bench forms the differential loop gain from one side of the
+   break, -v(yn)/v(gn) for the voltage injection and -i(via) for the
+   current injection. On the extracted OTA, which is not a mirror image
+   of itself, the injected differential signal leaks into the input
+   common mode, and below about 1 MHz the one-sided ratios read a loop
+   gain of 45 dB in INT1's PH1 network at tt, with 180 + phase near 0
+   degrees, against the 80 dB open-loop gain that the same deck prints
+   at 1 kHz. Taken differentially, -(v(yn) - v(yp)) / (v(gn) - v(gp))
+   reads 6,892 at 1 kHz with a phase of -0.7 degrees, as expected, but
+   the differential current ratio (i(vib) - i(via)) / 2 still gives a
+   current-injection loop gain of -4,156, opposite in sign, so the
+   combined loop gain stays wrong at low frequency. Near the crossover
+   the two injections agree in sign, and the differential form moves the
+   worst phase margin at tt from 69.7 to 66.4 degrees (network 7, OTA1
+   in the non-overlap gap), with every network between 66.4 and 75.9
+   degrees (scratch copies of the tt run folder of ``make plots``). The
+   4.3 % overshoot of ``make step`` fits a margin near 65 degrees. The
+   cause of the current-injection sign has not been found, so the bench
+   is unchanged and the item stands in the pending list.
+
 7. Layout
 ---------
 
