@@ -4,7 +4,9 @@
 * ---------------------------------------------------------------------------
 * Both loops are broken by Middlebrook's double injection, so the loading of
 * the break point stays in place. The differential loop is opened at the OTA
-* inputs. The common-mode loop is opened between the CMFB capacitors of
+* inputs, and its ratios are taken between the two sides, because the drawn
+* OTA is not its own mirror image and one side alone carries common mode.
+* The common-mode loop is opened between the CMFB capacitors of
 * ota_cmfb and the sink gates of ota_core, the two cells that make up ota.
 * DC paths close through 1e12 H and open for AC.
 
@@ -158,7 +160,7 @@ while k lt n
   alter vib acmag = -1
   alter vic acmag = 1
   ac dec 40 1k 20g
-  let tv = -v(yn)/v(gn)
+  let tv = -(v(yn) - v(yp))/(v(gn) - v(gp))
   let tvc = -v(ccmc)/v(ccmg)
   set pv = $curplot
 
@@ -170,7 +172,7 @@ while k lt n
   alter iib acmag = -1
   alter iic acmag = 1
   ac dec 40 1k 20g
-  let ix = -i(via)
+  let ix = (i(vib) - i(via))/2
   let ti = (1 - ix)/ix
   let ixc = -i(vic)
   let tic = (1 - ixc)/ixc

@@ -467,25 +467,32 @@ that showed them.
    moved by 14 and 20 ps.
 
 6.15 Loop-gain injection on the extracted OTA
-   The ota bench forms the differential loop gain from one side of the
+   The ota bench formed the differential loop gain from one side of the
    break, -v(yn)/v(gn) for the voltage injection and -i(via) for the
-   current injection. On the extracted OTA, which is not a mirror image
-   of itself, the injected differential signal leaks into the input
-   common mode, and below about 1 MHz the one-sided ratios read a loop
-   gain of 45 dB in INT1's PH1 network at tt, with 180 + phase near 0
-   degrees, against the 80 dB open-loop gain that the same deck prints
-   at 1 kHz. Taken differentially, -(v(yn) - v(yp)) / (v(gn) - v(gp))
-   reads 6,892 at 1 kHz with a phase of -0.7 degrees, as expected, but
-   the differential current ratio (i(vib) - i(via)) / 2 still gives a
-   current-injection loop gain of -4,156, opposite in sign, so the
-   combined loop gain stays wrong at low frequency. Near the crossover
-   the two injections agree in sign, and the differential form moves the
-   worst phase margin at tt from 69.7 to 66.4 degrees (network 7, OTA1
-   in the non-overlap gap), with every network between 66.4 and 75.9
-   degrees (scratch copies of the tt run folder of ``make plots``). The
-   4.3 % overshoot of ``make step`` fits a margin near 65 degrees. The
-   cause of the current-injection sign has not been found, so the bench
-   is unchanged and the item stands in the pending list.
+   current injection. The drawn OTA is not its own mirror image (INP to
+   OUTP 0.73 fF, INN to OUTN 0.08 fF in the extraction), so the injected
+   differential signal leaks into the input common mode, and below about
+   1 MHz the one-sided ratios read a loop gain of 45 dB in INT1's PH1
+   network at tt against the 80 dB open-loop gain printed by the same
+   deck. The bench and the model's OTA block run now take both ratios
+   between the two sides, -(v(yn) - v(yp)) / (v(gn) - v(gp)) and
+   (i(vib) - i(via)) / 2.
+
+   The differential loop gain then fits -1.045e4 / (1 - jf / 23 kHz)
+   below 1 MHz within 0.1 %, a right-half-plane pole. The couplings from
+   each input to the output in phase with it (0.81 fF in all, against
+   0.39 fF to the outputs in opposite phase) form a positive loop that
+   the break at the inputs does not open. Its gain, estimated as A times
+   0.4 fF over a few hundred fF at the input, is above one, which the
+   fitted pole bears out. The open-loop OTA would
+   therefore latch, while the closed loop, with one counter-clockwise
+   encirclement of -1, is stable, and near the crossover the phase
+   behaves as in an ordinary dominant-pole loop. The 0.4 fF sits in
+   parallel with 530 fF of integrating capacitance. With the differential
+   ratios the worst phase margin moved from 69.7 to 66.4 degrees at tt,
+   from 66.7 to 63.1 degrees at ss_cold and to 70.4 degrees at ff_hot
+   (``signoff sim signoff/venbpsd.toml ota``, extracted OTA), and the
+   4.3 % overshoot of ``make step`` fits a margin near 65 degrees.
 
 7. Layout
 ---------

@@ -787,7 +787,7 @@ reset
 alter via acmag = 1
 alter vib acmag = -1
 ac dec 40 1k 20g
-let tv = -v(yn)/v(gn)
+let tv = -(v(yn) - v(yp))/(v(gn) - v(gp))
 let aol = mag((v(outp) - v(outn))/(v(gp) - v(gn)))
 set pv = $curplot
 alter via acmag = 0
@@ -795,7 +795,7 @@ alter vib acmag = 0
 alter iia acmag = 1
 alter iib acmag = -1
 ac dec 40 1k 20g
-let ix = -i(via)
+let ix = (i(vib) - i(via))/2
 let ti = (1 - ix)/ix
 let tdm = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
 let mdm = mag(tdm)
