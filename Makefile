@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout pex plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
+.PHONY: all netlists layout pex logic flow plots-layout sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
 
 all: netlists
 
@@ -52,9 +52,26 @@ plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/resonator.gds doc/resonator_layout.png 1600
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
 
+# ---------------------------------------------------------------- logic
+# The decks simulate the netlist of the flow's own synthesis step, as
+# sky130_fd_sc_hd transistors pulled from the kit at build time.
+LOGIC_DIR  := build/logic
+CTRL_PORTS := CLK RST_N RANGE_IN Y RANGE RES_RST_N DOUT
+SC_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: $(LOGIC_DIR)/venbpsd_ctrl.spice
+
+$(LOGIC_DIR)/venbpsd_ctrl.spice: rtl/venbpsd_ctrl.sv flow/config.mk flow/venbpsd_ctrl.sdc flow/flow.tcl tcl/gates_spice.tcl
+	tclsh flow/flow.tcl synth $(LOGIC_DIR)
+	tclsh tcl/gates_spice.tcl $(LOGIC_DIR)/venbpsd_ctrl.v $(SC_SPICE) $@ -ports "$(CTRL_PORTS)"
+
+# the whole stock flow by hand, in build/flow
+flow:
+	tclsh flow/flow.tcl
+
 # ---------------------------------------------------------------- main job
 # the whole modulator at the typical corner, both ranges side by side
-sim: pex
+sim: pex logic
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) mod --corner tt -j 2 --out build/sim || exit 1; \
 	echo "make sim: $$(( $$(date +%s) - start )) s wall"
@@ -65,7 +82,7 @@ test: test-measure signoff pending
 test-measure:
 	tclsh tests/run.tcl
 
-signoff: netlists pex
+signoff: netlists pex logic
 	@set -e; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
@@ -106,7 +123,7 @@ step: netlists
 # shortest bench of every block at the crossing corners, recorded in the datasheet
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold_high,tt_rc_high,tt_rc_low
 
-crossings: netlists
+crossings: netlists logic
 	@mkdir -p build/crossings
 	@for bench in ota settle ring quantizer startup; do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \

@@ -1,0 +1,7 @@
+module small(Y, A);
+  input A;
+  output Y;
+  case__inv _1_ (
+    .A(A),
+    .Y(Y
+endmodule

@@ -1,0 +1,8 @@
+module small(Y, A);
+  input A;
+  output Y;
+  case__inv _1_ (
+    .A(A),
+    .Z(Y)
+  );
+endmodule
