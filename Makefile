@@ -53,8 +53,9 @@ plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
 
 # ---------------------------------------------------------------- logic
-# The decks simulate the netlist of the flow's own synthesis step, as
-# sky130_fd_sc_hd transistors pulled from the kit at build time.
+# The decks simulate the netlist of the flow's own synthesis step. Each kit
+# cell it uses needs a [[cell]] entry, or signoff would run that cell from
+# the kit's netlist without junction areas.
 LOGIC_DIR  := build/logic
 CTRL_PORTS := CLK RST_N RANGE_IN Y RANGE RES_RST_N DOUT
 SC_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -64,6 +65,9 @@ logic: $(LOGIC_DIR)/venbpsd_ctrl.spice
 $(LOGIC_DIR)/venbpsd_ctrl.spice: rtl/venbpsd_ctrl.sv flow/config.mk flow/venbpsd_ctrl.sdc flow/flow.tcl tcl/gates_spice.tcl
 	tclsh flow/flow.tcl synth $(LOGIC_DIR)
 	tclsh tcl/gates_spice.tcl $(LOGIC_DIR)/venbpsd_ctrl.v $(SC_SPICE) $@ -ports "$(CTRL_PORTS)"
+	@for cell in $$(sed -n 's/^\.subckt \(sky130_fd_sc_hd__[a-z0-9_]*\) .*/\1/p' $@); do \
+	  grep -q "^name *= \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] entry in $(CONFIG)"; rm -f $@; exit 1; }; \
+	done
 
 # the whole stock flow by hand, in build/flow
 flow:

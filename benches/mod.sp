@@ -6,6 +6,7 @@
 .include $ROOT/spice/adder.spice
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/venbpsd.spice
+.include $ROOT/build/logic/venbpsd_ctrl.spice
 
 * ================================================================ stimulus
 .param fs      = 30e6
@@ -14,7 +15,7 @@
 .param ftone   = {bin*fs/256}
 .param amp     = 0.25
 .param trst    = {3.75*period}
-.param tstop   = {325*period}
+.param tstop   = {335*period}
 
 vvdd    vdd   0 {vdd}
 vvrefp  vrefp 0 1.4
@@ -39,7 +40,7 @@ xdut    vdd 0 inp inn vrefp vrefn vcm ibias clk range rst_n dout venbpsd
 cdout   dout  0 100f
 
 .save v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
++ v(xdut.y) v(xdut.res_rst_n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
 
 .options reltol=1e-3
 .options klu
@@ -49,8 +50,8 @@ cdout   dout  0 100f
 set num_threads=1
 run
 let period = 1/30e6
-let tfrom  = 69*period
-let tto    = 325*period
+let tfrom  = 79*period
+let tto    = 335*period
 
 * power from the supply and the references, last 256 cycles
 let psrc = -(v(vdd)*i(vvdd) + 1.4*i(vvrefp) + 0.4*i(vvrefn) + 0.9*i(vvcm))
@@ -58,7 +59,7 @@ meas tran pavg avg psrc from=$&tfrom to=$&tto
 let power_mw = pavg*1000
 echo "power_mw = $&power_mw"
 
-linearize v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
-wrdata mod.txt v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
+linearize v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.y) v(xdut.res_rst_n)
+wrdata mod.txt v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.y) v(xdut.res_rst_n)
 .endc
 .end

@@ -9,16 +9,26 @@ set directory $env(SIGNOFF_DIR)
 set range     $env(SIGNOFF_RANGE)
 set vdd       $env(SIGNOFF_VDD)
 set period    [expr {1.0 / 30e6}]
-set release   [expr {3.75 * $period}]
 set cycles    320
 set record    256
 set bin       [expr {$range == 0 ? 43 : 64}]
 
-lassign [measure::read_wrdata [file join $directory mod.txt] 8] \
-    names time ph2 inp inn x1p x1n dout wp wn
+lassign [measure::read_wrdata [file join $directory mod.txt] 10] \
+    names time ph2 inp inn x1p x1n dout wp wn latch reset_n
+
+# ---------------------------------------------------------------- integrator release
+# The logic holds the integrators for the synchroniser and hold cycles after
+# RST_N, and again after its RANGE register changes, so the record starts
+# at the one rising edge of RES_RST_N.
+set rises [measure::crossings $time $reset_n [expr {$vdd / 2.0}] rising]
+set falls [measure::crossings $time $reset_n [expr {$vdd / 2.0}] falling]
+if {[llength $rises] != 1 || [llength $falls] != 0} {
+    error "RES_RST_N rises [llength $rises] and falls [llength $falls] times, expected one rise"
+}
+set release [lindex $rises 0]
 
 # ---------------------------------------------------------------- samples
-# t(n) is the n-th end of PH2 after the reset is released
+# t(n) is the n-th end of PH2 after the integrators are released
 set ends {}
 foreach edge [measure::crossings $time $ph2 [expr {$vdd / 2.0}] falling] {
     if {$edge > $release && [llength $ends] < $cycles} {
@@ -28,9 +38,15 @@ foreach edge [measure::crossings $time $ph2 [expr {$vdd / 2.0}] falling] {
 if {[llength $ends] < $cycles} {
     error "only [llength $ends] cycles after reset, need $cycles"
 }
+# The quantizer latch holds decision n through PH1, and the DOUT register
+# takes it at the falling CLK edge. DOUT is therefore read a whole period
+# after the end of PH2, halfway through its own cycle, and checked against
+# the latch half a period earlier.
+set latched {}
 set decisions {}
 foreach edge $ends {
-    lappend decisions [expr {$edge + $period / 2.0}]
+    lappend latched [expr {$edge + $period / 2.0}]
+    lappend decisions [expr {$edge + $period}]
 }
 
 set u {}
@@ -44,6 +60,15 @@ foreach p [measure::sample $time $x1p $ends] n [measure::sample $time $x1n $ends
 set y {}
 foreach level [measure::sample $time $dout $decisions] {
     lappend y [expr {$level > $vdd / 2.0 ? 1 : -1}]
+}
+set misses 0
+foreach level [measure::sample $time $latch $latched] bit $y {
+    if {($level > $vdd / 2.0 ? 1 : -1) != $bit} {
+        incr misses
+    }
+}
+if {$misses > 0} {
+    error "DOUT differs from the quantizer decision in $misses of $cycles cycles"
 }
 
 # ---------------------------------------------------------------- tone

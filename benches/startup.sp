@@ -4,11 +4,14 @@
 * ---------------------------------------------------------------------------
 * Every node starts at 0 V (uic). The figure counts clock cycles from the
 * start of the ramp until the output common mode of OTA1, OTA2 and OTA3 stays
-* within 20 mV of VCM, sampled just before every clock edge.
+* within 20 mV of VCM, sampled just before every clock edge. From 0 V the
+* registers of the control logic come up in reset, so RES_RST_N holds the
+* integrators for about the first eight cycles.
 
 .include $ROOT/spice/adder.spice
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/venbpsd.spice
+.include $ROOT/build/logic/venbpsd_ctrl.spice
 
 * ================================================================ stimulus
 .param fs      = 30e6
