@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout pex plots-layout plots sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
+.PHONY: all netlists layout pex logic flow plots-layout plots sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
 
 all: netlists
 
@@ -52,13 +52,34 @@ plots-layout: layout
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/resonator.gds doc/resonator_layout.png 1600
 	$${PYTHON_EXE:-python3} layout/render.py build/layout/ota.gds doc/ota_layout.png 1600
 
+# ---------------------------------------------------------------- logic
+# The decks simulate the netlist of the flow's own synthesis step. Each kit
+# cell it uses needs a [[cell]] entry, or signoff would run that cell from
+# the kit's netlist without junction areas.
+LOGIC_DIR  := build/logic
+CTRL_PORTS := CLK RST_N RANGE_IN Y RANGE RES_RST_N DOUT
+SC_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: $(LOGIC_DIR)/venbpsd_ctrl.spice
+
+$(LOGIC_DIR)/venbpsd_ctrl.spice: rtl/venbpsd_ctrl.sv flow/config.mk flow/venbpsd_ctrl.sdc flow/flow.tcl tcl/gates_spice.tcl
+	tclsh flow/flow.tcl synth $(LOGIC_DIR)
+	tclsh tcl/gates_spice.tcl $(LOGIC_DIR)/venbpsd_ctrl.v $(SC_SPICE) $@ -ports "$(CTRL_PORTS)"
+	@for cell in $$(sed -n 's/^\.subckt \(sky130_fd_sc_hd__[a-z0-9_]*\) .*/\1/p' $@); do \
+	  grep -q "^name *= \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] entry in $(CONFIG)"; rm -f $@; exit 1; }; \
+	done
+
+# the whole stock flow by hand, in build/flow
+flow:
+	tclsh flow/flow.tcl
+
 # ---------------------------------------------------------------- datasheet plots
 # mod, ota, ring and model benches at tt into build/plots, then the PNG files
 # in doc/. signoff sim exits 1 on any missed row (booster_pm is not printed
 # yet), so plots.tcl checks each run's own files instead of the exit status.
 PLOT_DIR := build/plots
 
-plots: pex plots-layout
+plots: pex logic plots-layout
 	@rm -rf $(PLOT_DIR) && mkdir -p $(PLOT_DIR)
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) mod --corner tt -j 2 --out $(PLOT_DIR)/mod > $(PLOT_DIR)/mod.log 2>&1 & mod=$$!; \
@@ -72,7 +93,7 @@ plots: pex plots-layout
 
 # ---------------------------------------------------------------- main job
 # the whole modulator at the typical corner, both ranges side by side
-sim: pex
+sim: pex logic
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) mod --corner tt -j 2 --out build/sim || exit 1; \
 	echo "make sim: $$(( $$(date +%s) - start )) s wall"
@@ -83,7 +104,7 @@ test: test-measure signoff pending
 test-measure:
 	tclsh tests/run.tcl
 
-signoff: netlists pex
+signoff: netlists pex logic
 	@set -e; for config in $(filter-out $(LIMITS),$(SIGNOFF_CONFIGS)); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
@@ -124,7 +145,7 @@ step: netlists
 # shortest bench of every block at the crossing corners, recorded in the datasheet
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold_high,tt_rc_high,tt_rc_low
 
-crossings: netlists
+crossings: netlists logic
 	@mkdir -p build/crossings
 	@for bench in ota settle ring quantizer startup; do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
