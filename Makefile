@@ -16,7 +16,7 @@ LIMITS          := $(wildcard signoff/*.limits.toml)
 CROSSINGS       := benches/crossings.toml
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists layout pex logic flow plots-layout plots sim test test-measure signoff pending ron quantizer valid step crossings mismatch model-figures placements clean
+.PHONY: all netlists layout pex logic flow plots-layout plots sim test test-measure signoff pending ron quantizer valid step power crossings mismatch model-figures placements clean
 
 all: netlists
 
@@ -141,6 +141,14 @@ step: netlists
 	@mkdir -p build/step
 	ngspice -b benches/ota_step.sp > build/step/ff_hot.log
 	@grep -E '^(step |overshoot_pct)' build/step/ff_hot.log
+
+# power of each block at tt, both ranges, at 1.8 and 1.9 V
+power: pex logic
+	@for supply in 1.8 1.9; do \
+	  signoff sim $(CROSSINGS) power --corner tt --at range=0,1 --at vdd=$$supply -j 2 \
+	    --out build/power/$$supply > build/power-$$supply.log 2>&1; \
+	  grep -h '^power' build/power-$$supply.log; \
+	done
 
 # shortest bench of every block at the crossing corners, recorded in the datasheet
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold_high,tt_rc_high,tt_rc_low

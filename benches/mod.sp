@@ -39,8 +39,8 @@ rrst    rsts  rst_n 50
 xdut    vdd 0 inp inn vrefp vrefn vcm ibias clk range rst_n dout venbpsd
 cdout   dout  0 100f
 
-.save v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn)
-+ v(xdut.y) v(xdut.res_rst_n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
+.save v(xdut.xcore.ph2) v(inp) v(inn) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(dout) v(xdut.xcore.xres.wp) v(xdut.xcore.xres.wn)
++ v(xdut.xcore.y) v(xdut.xcore.res_rst_n) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(vdd)
 
 .options reltol=1e-3
 .options klu
@@ -59,7 +59,7 @@ meas tran pavg avg psrc from=$&tfrom to=$&tto
 let power_mw = pavg*1000
 echo "power_mw = $&power_mw"
 
-linearize v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.y) v(xdut.res_rst_n)
-wrdata mod.txt v(xdut.ph2) v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(dout) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.y) v(xdut.res_rst_n)
+linearize v(xdut.xcore.ph2) v(inp) v(inn) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(dout) v(xdut.xcore.xres.wp) v(xdut.xcore.xres.wn) v(xdut.xcore.y) v(xdut.xcore.res_rst_n)
+wrdata mod.txt v(xdut.xcore.ph2) v(inp) v(inn) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(dout) v(xdut.xcore.xres.wp) v(xdut.xcore.xres.wn) v(xdut.xcore.y) v(xdut.xcore.res_rst_n)
 .endc
 .end

@@ -40,7 +40,7 @@ rrst    rsts  rst_n 50
 xdut    vdd 0 inp inn vrefp vrefn vcm ibias clk range rst_n dout venbpsd
 cdout   dout  0 100f
 
-.save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.xres.wp) v(xdut.xres.wn) v(xdut.vop) v(xdut.von)
+.save v(vcm) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.xres.wp) v(xdut.xcore.xres.wn) v(xdut.xcore.vop) v(xdut.xcore.von)
 
 .options reltol=1e-3
 .options klu
@@ -50,9 +50,9 @@ cdout   dout  0 100f
 set num_threads=1
 run
 let period = 1/30e6
-let e1 = abs((v(xdut.x1p)+v(xdut.x1n))/2 - v(vcm))
-let e2 = abs((v(xdut.xres.wp)+v(xdut.xres.wn))/2 - v(vcm))
-let e3 = abs((v(xdut.vop)+v(xdut.von))/2 - v(vcm))
+let e1 = abs((v(xdut.xcore.x1p)+v(xdut.xcore.x1n))/2 - v(vcm))
+let e2 = abs((v(xdut.xcore.xres.wp)+v(xdut.xcore.xres.wn))/2 - v(vcm))
+let e3 = abs((v(xdut.xcore.vop)+v(xdut.xcore.von))/2 - v(vcm))
 let e12 = (e1 + e2 + abs(e1 - e2))/2
 let emax = (e12 + e3 + abs(e12 - e3))/2
 let elast = emax[length(emax)-1]

@@ -107,7 +107,10 @@ Reset               RST_N low clears every register of the logic at once
                     and holds both integrators at VCM. DOUT is low.
 Start               two rising CLK edges after RST_N rises the logic
                     leaves reset, and the integrators are released four
-                    periods later.
+                    periods later. With RANGE high they are released
+                    three periods later again, because the RANGE register
+                    leaves reset at 0 and its first change restarts the
+                    hold.
 fs/6                RANGE low for at least three periods, C1 = 1
 fs/4                RANGE high for at least three periods, C1 = 2
 Range change        the C1 bank changes at the start of PH1, three rising
@@ -409,6 +412,60 @@ Range               tt      ss_cold  ff_hot
 fs/6 (%)            0.48    0.49     0.41
 fs/4 (%)            0.06    0.43     0.44
 ==================  ======  =======  ======
+
+5.6 Control logic
+~~~~~~~~~~~~~~~~~
+
+The control logic is checked as RTL in Icarus Verilog by the logic bench
+(``benches/logic.tcl``), which runs two testbenches and needs no corner,
+because neither the RTL nor the ideal loop model has a process, supply or
+temperature. The self-checking testbench connects venbpsd_ctrl to the
+real-number model, ideal apart from integrators clipping at 2 FS, and runs
+7,765 cycles at 30 MHz with a -6 dBFS tone 40 kHz above the selected
+centre. RANGE is toggled more than 20 times, some changes 20 ps on either
+side of a rising edge, with short pulses and a change during a reset, and
+two +6 dBFS bursts of 40 cycles are applied, one at each centre. A
+reference model in the testbench, built from the pins alone, checks RANGE,
+RES_RST_N and DOUT every half period, and checks that each output changes
+only at its own clock edge or at reset. The loop states must stay within
+1.8 FS at fs/6 and 1.25 FS at fs/4 and return inside that bound within 16
+cycles after each burst. Without the integrator reset, a change from fs/6
+to fs/4 takes the states to 1.4 to 1.9 FS at some switching instants. The
+reset test starts with RST_N low and RANGE and Y unknown, applies four
+resets at different points of the clock, and checks the three outputs for
+X or Z 1 ps after every clock edge.
+
+The flow bench (``flow/flow.tcl``) takes venbpsd_ctrl through the stock
+OpenROAD flow on sky130hd with a 33.33 ns clock, the slow (ss, -40 C,
+1.60 V) and fast (ff, 100 C, 1.95 V) Liberty views, a hold margin of
+0.3 ns and a 5 % early and late derate, and times the final database one
+corner at a time. The die is 45 x 45 um and holds 34 cells, 20 from
+synthesis and 14 added by the flow (input and output buffers, hold delay
+cells and clock buffers), in 453 um2. The results from ``signoff sim
+signoff/venbpsd.toml logic flow`` (RTL and routed block) are given below.
+
+===================================  =========  =========  ========
+Row (unit)                           Slow       Fast       Limit
+===================================  =========  =========  ========
+Failed checks, loop testbench        0                     0
+Outputs unknown after reset          0                     0
+Setup slack (ns)                     4.127      4.771      0
+Hold slack (ns)                      0.904      0.285      0
+Routing DRC, antenna and unrouted    0                     0
+===================================  =========  =========  ========
+
+The setup slack is set by the 5 ns bound on the asynchronous RANGE input,
+and the hold slack by the removal check of the reset release at the fast
+corner. The synthesised netlist (``make logic``) runs in the mod and
+start-up benches as sky130_fd_sc_hd cells at transistor level, each cell
+extracted from the kit's own layout with capacitance. The 14 cells that
+the flow adds are not in those benches, and the routed GDS was not run
+through Magic DRC.
+
+The planted logic fault loads the hold counter with four in place of
+three. The two-bit counter wraps to zero, so the integrators are held for
+one period instead of four, and the loop testbench reports 142 failed
+checks.
 
 6. Real-number model
 --------------------
