@@ -34,7 +34,7 @@ RANGE, RST_N and DOUT and the loop.
         +-----------+       +-----------+                        +-----------+   |
           resonator: OTA1, OTA2, C1 bank      Y, YB, VALID to the DAC switches   |
               ^        ^                                                         v
-              |        |  RANGE_S, RES_RST_N   +--------------+                  |
+              |        | C1 select, RES_RST_N  +--------------+                  |
               |        +-----------------------| venbpsd_ctrl |<-----------------+
               |                                |  sky130_fd_  |--> DOUT
    CLK --> clkgen --> PH1, PH1D, PH2, PH2D,    |  sc_hd cells |<-- RANGE, RST_N
@@ -466,6 +466,36 @@ The planted logic fault loads the hold counter with four in place of
 three. The two-bit counter wraps to zero, so the integrators are held for
 one period instead of four, and the loop testbench reports 142 failed
 checks.
+
+5.7 Power per block
+~~~~~~~~~~~~~~~~~~~
+
+``make power`` runs the power bench at tt with the stimulus of the mod
+bench. Each block of the top level has a supply pin of its own, fed by its
+own source, and IBIAS is drawn from the bias supply. The average over 32
+cycles, from 20 cycles after the integrators are released, is given below
+in mW (extracted resonator and OTA, other cells schematic, logic cells
+extracted from the kit's layout).
+
+==============================  ======  ======  ======  ======
+Block                           fs/6    fs/4    fs/6    fs/4
+                                1.8 V   1.8 V   1.9 V   1.9 V
+==============================  ======  ======  ======  ======
+Resonator (OTA1, OTA2, gates)   5.239   5.374   5.588   5.739
+Adder (OTA3)                    2.608   2.608   2.782   2.782
+Bias                            0.432   0.432   0.460   0.460
+Clock generator                 0.389   0.394   0.434   0.440
+Quantizer                       0.058   0.050   0.064   0.056
+Control logic                   0.016   0.014   0.018   0.016
+References (VREFP, VREFN, VCM)  0.013   0.012   0.014   0.013
+Total                           8.755   8.884   9.360   9.506
+==============================  ======  ======  ======  ======
+
+The totals at 1.8 V agree with the mod bench's power row within 0.003 mW.
+Static current hardly moves with the supply, so power at 1.9 V is 7 %
+higher and above the 9 mW of the tt row, which is judged at 1.8 V. Each
+OTA draws about 1.45 mA, most of it in the tail, which carries 14 % more
+than its mirror ratio gives (review R21).
 
 6. Real-number model
 --------------------

@@ -659,3 +659,29 @@ that showed them.
    (0.384 %, kept) and the phase-end error with the CMFB phases
    switching (no change). model_ring stays open at 0.384 % until the
    booster redesign.
+
+9. Logic
+--------
+
+9.1 Kit cells in the modulator benches
+   The gate netlist of ``make logic`` names sky130_fd_sc_hd cells, and the
+   sign-off replaces every such cell with the kit's own netlist, which has
+   no junction areas, so the estimated areas of the build copy never
+   reached a sign-off run. Each cell that synthesis uses is now listed in
+   signoff/venbpsd.toml with ``parasitics = "c"``, so the benches run the
+   kit's layout of the cell extracted with capacitance, and ``make logic``
+   fails when synthesis picks a cell that is not listed. The 20 cells
+   raise the circuit equations of the mod deck from 2,351 to 4,062 and
+   the CPU time per time step by about 65 %, with the same number of
+   steps. In a 45-cycle trial of the mod deck at tt the extracted cells
+   took 122 s and the kit netlist with estimated junction areas 102 s.
+   The extracted cells were kept, because they are the cells as drawn.
+
+9.2 Range register after reset
+   Every register of venbpsd_ctrl is cleared by the synchronised reset,
+   so RANGE leaves reset at 0. With the RANGE pin high, the register
+   changes three edges after the release and the change restarts the
+   four-period hold, so at fs/4 the integrators are released at 12.6
+   periods instead of 9.6 in the mod bench. This costs three periods once
+   and keeps every output known in reset, so it was kept. The mod bench
+   starts its record at the one rising edge of RES_RST_N.

@@ -116,7 +116,12 @@ core and of the model and logic plan.
      - venbpsd_ctrl resets the integrators for four cycles after every
        synchronised RANGE change.
      - Logic bench toggling RANGE around the model.
-     - Open. venbpsd_ctrl is not built; the logic rows are pending.
+     - Met. venbpsd_ctrl holds RES_RST_N low for four periods from the
+       edge where RANGE changes. The logic bench toggles RANGE more than 20
+       times around the model and reports no failed check, with the states
+       within 1.8 FS (fs/6) and 1.25 FS (fs/4), and the planted fault that
+       cuts the hold to one period is caught with 142 failed checks
+       (``signoff sim signoff/venbpsd.toml logic``).
    * - R10
      - kT/C noise was stated below -80 dBFS. Referred through the A0
        capacitor it is about -72 dBFS at fs/4 and 85 C.
@@ -247,9 +252,12 @@ core and of the model and logic plan.
      - Model tests (ideal loop bit for bit, each non-ideality on a worked
        first cycle or its direction), the model bench rows, and the logic
        bench and Icarus reset test for the logic part.
-     - Model part met. The model bench runs at tt, ss_cold and ff_hot, and
-       the model tests pass. The logic part is open, because venbpsd_ctrl
-       is not built.
+     - Met. The model bench runs at tt, ss_cold and ff_hot, and the model
+       tests pass. venbpsd_ctrl drives the resonator's RST_N from its
+       RES_RST_N register, active low, and its synthesised cells run in
+       the mod and start-up benches. The logic bench reports no failed
+       check and the Icarus reset test no unknown output
+       (``signoff sim signoff/venbpsd.toml logic``).
 
 One finding was not taken. The MIM mismatch was read as 2.8 % over the square
 root of the area, which would give 0.56 % per unit. The kit's

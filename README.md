@@ -15,13 +15,14 @@ A0 = B0 = 0.95, A1 = B1 = 0.47, A2 = C0 = 1 and C1 = 1 or 2.
  INP/INN --+----------------------------+---------------------+
            |                            |                     |
            v                            v                     v
-     +-----------+   x1   +-----------+          +-------+  v  +-----------+  Y
-     | INT1      |------->| INT2      |  x1 ---->| ADDER |---->| QUANTIZER |-----> DOUT
-     | A0/B0     |<-------| C0, A1/B1 |          | OTA3  |     | StrongARM |
-     | OTA1      |  C1 w  | OTA2      |          +-------+     | SR latch  |
-     +-----------+        +-----------+                        +-----------+
-       resonator: both OTAs, C1 bank                              | Y, YB, VALID
-           ^  ^                                                   +--> DAC switches
+     +-----------+   x1   +-----------+          +-------+  v  +-----------+  Y  +--------------+
+     | INT1      |------->| INT2      |  x1 ---->| ADDER |---->| QUANTIZER |---->| venbpsd_ctrl |--> DOUT
+     | A0/B0     |<-------| C0, A1/B1 |          | OTA3  |     | StrongARM |     | sky130_fd_   |<-- RANGE
+     | OTA1      |  C1 w  | OTA2      |          +-------+     | SR latch  |     | sc_hd cells  |<-- RST_N
+     +-----------+        +-----------+                        +-----------+     +--------------+
+       resonator: both OTAs, C1 bank          Y, YB, VALID to the DAC switches     |
+           ^  ^                                                                    |
+           |  +--------------------- C1 select, integrator reset (RES_RST_N) ------+
   VREFP/VREFN  CLK -> clkgen -> PH1, PH1D, PH2, PH2D, inverses, CKQ
   IBIAS -> bias -> VBN, VBNC, VBP, VBPC, VCMI
 ```
@@ -94,8 +95,9 @@ draw the resonator and OTA with `make layout` and extract them with
 the wall time of the two runs. On a fresh clone with an empty HOME, on 8
 cores with no other jobs, the runs took 347 s and the whole `make sim`
 360 s. The project needs these tools on PATH: ngspice 45,
-xschem, Magic, Netgen, KLayout, Icarus Verilog, tclsh 8.6 with tcllib, GNU
-make and `signoff`, the project's sign-off command. The last line of
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make and
+`signoff`, the project's sign-off command. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -107,7 +109,10 @@ Runs outside CI, each recorded in the datasheet, are listed below.
 | `make mismatch` | 200 mismatch samples of the ring bench for each range at tt |
 | `make ron`, `make quantizer`, `make valid`, `make step` | switch, quantizer, VALID and OTA2 hold-step runs |
 | `make placements` | model SNDR over 16 tone placements per range, with the block figures of ss_cold |
+| `make power` | power of each block at tt, both ranges, 1.8 and 1.9 V |
+| `make plots` | the datasheet's plots from mod, ota, ring and model runs at tt, and the layout views |
 | `make plots-layout` | PNG views of the drawn resonator and OTA (KLayout module of `$PYTHON_EXE`) |
+| `make logic`, `make flow` | synthesised gate netlist of venbpsd_ctrl, and the whole OpenROAD flow in build/flow |
 
 ## Layout of the tree
 
@@ -116,7 +121,9 @@ Runs outside CI, each recorded in the datasheet, are listed below.
 | xschem/ | leaf-cell schematics |
 | layout/ | Magic script of the drawn resonator and OTA, layout views |
 | spice/ | resonator, adder, quantizer and the venbpsd top level |
-| benches/ | ngspice testbenches, their Tcl post-processing, the model bench |
+| rtl/ | control logic venbpsd_ctrl (SystemVerilog) |
+| flow/ | OpenROAD flow settings, constraints and scripts of venbpsd_ctrl |
+| benches/ | ngspice testbenches, their Tcl post-processing, the model, logic and plot scripts |
 | model/ | real-number SystemVerilog model of the loop |
 | tcl/ | measurement library (DFT, fits, power), block runs, model figures |
 | tests/ | measurement and model tests, planted faults |
