@@ -229,17 +229,58 @@ changes.
 5. Results
 ----------
 
-The figures in sections 5.1 to 5.3 are from the clean-clone CI of commit
-fc4d373, which runs each bench of signoff/venbpsd.toml at tt, ss_cold and
-ff_hot as ``signoff run`` judges it. The resonator and the OTA
+The figures in sections 5.1 to 5.3 and 5.6 are from the clean-clone CI of
+commit 8031513, which runs each bench of signoff/venbpsd.toml at tt,
+ss_cold and ff_hot as ``signoff run`` judges it. The resonator and the OTA
 (in the adder too) run as drawn, from the merged capacitance extraction of
-``make pex``. The bias, clock generator, quantizer and gates are schematic,
-with estimated wire loads. The mod bench runs the whole modulator for 320
-cycles after reset, with a -6 dBFS tone in DFT bin 43 (range 0) or 64
-(range 1) of the last 256 bits. The tone error is taken against the ideal
+``make pex``. The cells of the control logic run from the kit's layout,
+extracted with capacitance. The bias, clock generator, quantizer and gates
+are schematic, with estimated wire loads. The mod bench runs the whole
+modulator for 320 cycles after the control logic releases the
+integrators, with a -6 dBFS tone in DFT bin 43 (range 0) or 64 (range 1)
+of the last 256 bits. The tone error is taken against the ideal
 real-number model fed with the same sampled inputs, and the notch is the
 pole pair fitted to the run's own x1, u and y. Section 5.5 gives the drawn
 resonator.
+
+Every row of the specification, with its limit and its worst figure at
+each corner, is given below. The source column names the netlist: the
+extracted resonator and OTA with the other cells schematic (ext), the
+real-number model with parameters from extracted and schematic block
+runs (model), or the RTL and the routed logic block (logic). Rows marked
+stretch gate nothing, and rows marked open stand in the pending list.
+
+=====================================  ==========  ======  =======  ======  ======
+Row (unit)                             Limit       tt      ss_cold  ff_hot  Source
+=====================================  ==========  ======  =======  ======  ======
+ring_fs6, ringing error (%)            <= 0.7      0.49    0.48     0.41    ext
+ring_fs4, ringing error (%)            <= 0.7      0.07    0.44     0.45    ext
+ring_fs6_mismatch, 20 samples (%)      <= 0.7      0.55                     ext
+ring_fs4_mismatch, 20 samples (%)      <= 0.7      0.14                     ext
+notch_fs6_tt, notch_fs6 (%)            <= 0.7      0.48    0.39     0.42    ext
+notch_fs4_tt, notch_fs4 (%)            <= 0.7      0.06    0.22     0.44    ext
+tone_fs6_tt, tone_fs6 (dB)             <= 1        0.008   0.068    0.020   ext
+tone_fs4_tt, tone_fs4 (dB)             <= 1        0.103   0.156    0.156   ext
+power (mW)                             <= 9        8.89                     ext
+startup (cycles)                       <= 64       30      39       24      ext
+ota_gain (dB)                          >= 60       75.6    74.1     76.5    ext
+ota_pm (deg)                           >= 55       66.4    63.1     70.4    ext
+cmfb_pm (deg)                          >= 45       65.2    68.3     68.3    ext
+booster_pm (deg), open                 >= 45       not measured             ext
+settle (%)                             <= 0.5              0.22             ext
+model_ring (%), open                   <= 0.3      0.17    0.32     0.37    model
+sndr_fs6 (dB)                          >= 46       51.72   52.80    52.91   model
+sndr_fs4 (dB)                          >= 46       53.24   51.78    51.11   model
+dr_fs6 (dB), stretch                   >= 54       30.19   27.37    52.69   model
+dr_fs4 (dB), stretch                   >= 54       49.79   49.52    39.64   model
+im3_fs6 (dBc), stretch                 <= -54      -61.36  -57.71   -55.94  model
+im3_fs4 (dBc), stretch                 <= -54      -69.47  -70.03   -77.09  model
+logic_bench (failures)                 <= 0        0                        logic
+logic_reset (outputs)                  <= 0        0                        logic
+flow_setup (ns), slow and fast         >= 0        4.127                    logic
+flow_hold (ns), slow and fast          >= 0        0.285                    logic
+flow_violations                        <= 0        0                        logic
+=====================================  ==========  ======  =======  ======  ======
 
 5.1 Main function
 ~~~~~~~~~~~~~~~~~
@@ -249,14 +290,14 @@ The worst value of each row at each corner is given below (extracted).
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
-Notch error from fs/6 (%)            0.48    0.42     0.41    0.7
-Notch error from fs/4 (%)            0.06    0.22     0.43    0.7
-Tone error near fs/6 (dB)            0.001   0.081    0.11    1
-Tone error near fs/4 (dB)            0.000   0.097    0.097   1
+Notch error from fs/6 (%)            0.48    0.39     0.42    0.7
+Notch error from fs/4 (%)            0.06    0.22     0.44    0.7
+Tone error near fs/6 (dB)            0.008   0.068    0.020   1
+Tone error near fs/4 (dB)            0.103   0.156    0.156   1
 Ringing error from fs/6 (%)          0.49    0.48     0.41    0.7
 Ringing error from fs/4 (%)          0.07    0.44     0.45    0.7
 Peak OTA swing after the kick (V)    0.09    0.09     0.09
-Peak x1 and w per side, fs/6 (V)     0.32    0.33     0.34
+Peak x1 and w per side, fs/6 (V)     0.31    0.34     0.35
 Integrator settling, worst (%)               0.22             0.5
 Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
@@ -268,8 +309,9 @@ the kick. On the schematic, before the VBP branch and the
 bias replica were halved (``signoff sim`` of the ring and mod benches at
 the three corners), the same rows read at most 0.29 % (ring) and 0.27 %
 (notch). The extracted fs/6 error is about 0.2 points larger than the
-schematic one, while the fs/4 error is smaller, and the cause has not been
-found. Power at tt is 8.74 mW at range 0 and 8.88 mW at range 1.
+schematic one, which review R19 traces to the wiring of the drawn core
+(C0 C1 is 0.57 % short of whole units at range 0). Power at tt is
+8.75 mW at range 0 and 8.89 mW at range 1.
 
 5.2 OTA
 ~~~~~~~
@@ -279,29 +321,33 @@ double injection and the CMFB capacitors in place, including the adder hold
 network and each OTA in the non-overlap gaps. The gain is the lowest DC gain
 over balanced outputs and +-0.36 V per side. The worst network at each
 corner is given below (extracted OTA in the differential networks, the
-schematic ota_core and ota_cmfb in the opened common-mode loop).
+schematic ota_core and ota_cmfb in the opened common-mode loop). Both
+injections are taken between the two sides of the break, because the
+drawn OTA is not its own mirror image (design notes 6.15).
 
 ===================================  ======  =======  ======  ========
 Row (unit)                           tt      ss_cold  ff_hot  Limit
 ===================================  ======  =======  ======  ========
 DC gain over the range (dB)          75.6    74.1     76.5    60
-Differential phase margin (deg)      69.7    66.7     69.0    55
+Differential phase margin (deg)      66.4    63.1     70.4    55
 Common-mode phase margin (deg)       65.2    68.3     68.3    45
 ===================================  ======  =======  ======  ========
 
 In ``make step`` (OTA2 in hold at ff_hot, 10 fF stepping 1 V into each
 virtual ground, schematic) the output overshoots the step by 4.3 %, inside
-the 5 % review target.
+the 5 % review target. The loop gain and phase of the network with the
+lowest margin at tt are plotted in ota_loop.png (``make plots``).
 
 5.3 Start-up and common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From a supply ramp with every capacitor discharged, every OTA output common
 mode enters and stays within 20 mV of VCM after 30 cycles at tt, 39 at
-ss_cold and 25 at ff_hot, against the 64-cycle row. After 100 cycles the
-common-mode error is at most 9.0 mV at tt (OTA1), 5.5 mV at ss_cold and
-6.6 mV at ff_hot (OTA2), inside the 10 mV target (startup bench,
-extracted).
+ss_cold and 24 at ff_hot, against the 64-cycle row. After 100 cycles the
+common-mode error is at most 9.0 mV at tt, 4.8 mV at ss_cold and 6.5 mV at
+ff_hot (OTA1 at each corner), inside the 10 mV target (startup bench,
+extracted). The control logic comes up in reset and holds the integrators
+for the first 7.5 cycles.
 
 5.4 Recorded runs outside CI
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -542,8 +588,8 @@ opposite side. The adder coefficient comes from its unit counts. The phase
 times come from the schematic clock generator loaded as in the modulator,
 the comparator offset from a slow input triangle through the schematic
 quantizer, and the reference ringing from the ring deck on the extracted
-resonator. The values below are from ``signoff sim signoff/venbpsd.toml
-model`` at each corner (commit 0b63cb6).
+resonator. The values below are from the model bench of the clean-clone
+CI of commit 8031513 at each corner.
 
 ==================  ======  =========  =========  =========  ============
 Parameter           Unit    tt         ss_cold    ff_hot     Block run
@@ -557,18 +603,18 @@ c1_r1               1       2.0175     2.0152     2.0202     netlist
 gain0_db            dB      80.26      79.84      80.17      ota dc
 gain_edge_db        dB      75.64      74.10      76.55      ota dc
 swing               V       0.609      0.595      0.575      ota dc
-beta_int1_ph1       1       0.179      0.174      0.182      ota ac
-beta_int1_ph2_r0    1       0.0997     0.0940     0.1015     ota ac
-beta_int1_ph2_r1    1       0.0988     0.0935     0.1001     ota ac
-beta_int2_ph1_r0    1       0.206      0.208      0.200      ota ac
-beta_int2_ph1_r1    1       0.223      0.229      0.215      ota ac
-beta_adder_ph2      1       0.0646     0.0604     0.0677     ota ac
-fc_int1_ph1         MHz     200.0      259.9      153.3      ota ac
-fc_int1_ph2_r0      MHz     97.5       132.4      75.8       ota ac
-fc_int1_ph2_r1      MHz     77.8       104.3      61.8       ota ac
-fc_int2_ph1_r0      MHz     114.9      148.4      89.5       ota ac
-fc_int2_ph1_r1      MHz     91.9       118.5      72.1       ota ac
-fc_adder_ph2        MHz     155.1      211.2      115.8      ota ac
+beta_int1_ph1       1       0.293      0.317      0.273      ota ac
+beta_int1_ph2_r0    1       0.271      0.288      0.254      ota ac
+beta_int1_ph2_r1    1       0.216      0.226      0.205      ota ac
+beta_int2_ph1_r0    1       0.255      0.270      0.240      ota ac
+beta_int2_ph1_r1    1       0.258      0.273      0.243      ota ac
+beta_adder_ph2      1       0.262      0.279      0.246      ota ac
+fc_int1_ph1         MHz     198.4      257.6      152.2      ota ac
+fc_int1_ph2_r0      MHz     99.0       132.0      76.6       ota ac
+fc_int1_ph2_r1      MHz     78.9       104.5      62.3       ota ac
+fc_int2_ph1_r0      MHz     114.7      147.8      89.4       ota ac
+fc_int2_ph1_r1      MHz     91.8       118.3      72.1       ota ac
+fc_adder_ph2        MHz     156.1      209.4      117.1      ota ac
 eps_int1_ph1        %       0.0000     -0.0001    -0.0003    small step
 eps_int1_ph2_r0     %       -0.0095    -0.1405    -0.0480    small step
 eps_int1_ph2_r1     %       0.0024     -0.2084    0.1301     small step
@@ -594,8 +640,9 @@ coefficients from unit counts are 0.9501 (a0, b0), 0.4751 (a1, b1), 1.0180
 (a2), 1 (c0, c1_r0) and 2 (c1_r1). The swing is the output per side where
 the DC gain has fallen to 40 dB. The comparator offset is that of the
 mismatch-free schematic on a grid of 1.33 mV per decision, so only its
-bound of 0.67 mV is meaningful. The feedback factors are low because the
-input pair's gate capacitance sits on every virtual ground.
+bound of 0.67 mV is meaningful. Each feedback factor is the loop gain
+over the open-loop gain at 1 MHz, and includes the input pair's gate
+capacitance on the virtual ground.
 
 6.2 Noise estimate
 ~~~~~~~~~~~~~~~~~~
@@ -639,33 +686,41 @@ IM3 takes two -12 dBFS tones on odd bins about 22 kHz apart around the
 centre (65,536 points) and gives the larger third-order product against
 the weaker tone. The model ringing takes the ring bench's stimulus with Y
 held high and no noise, and is fitted as in the ring bench. The figures
-from ``signoff sim signoff/venbpsd.toml model`` at each corner (commit
-0b63cb6) are given below (model with extracted-block parameters).
+from the model bench of the clean-clone CI of commit 8031513 at each
+corner are given below (model with extracted-block parameters).
 
 ==============================  ======  =======  ======  ==========
 Row (unit)                      tt      ss_cold  ff_hot  Limit
 ==============================  ======  =======  ======  ==========
-Model against transistor (%)    0.15    0.30     0.38    0.3
-SNDR at fs/6 (dB)               50.98   51.77    51.88   46
-SNDR at fs/4 (dB)               52.46   51.65    50.19   46
-Dynamic range, fs/6 (dB)        53.72   34.30    54.57   54, stretch
-Dynamic range, fs/4 (dB)        37.62   48.45    30.33   54, stretch
-IM3 at fs/6 (dBc)               -59.52  -55.79   -60.25  -54, stretch
-IM3 at fs/4 (dBc)               -66.53  -67.85   -67.77  -54, stretch
+Model against transistor (%)    0.17    0.32     0.37    0.3
+SNDR at fs/6 (dB)               51.72   52.80    52.91   46
+SNDR at fs/4 (dB)               53.24   51.78    51.11   46
+Dynamic range, fs/6 (dB)        30.19   27.37    52.69   54, stretch
+Dynamic range, fs/4 (dB)        49.79   49.52    39.64   54, stretch
+IM3 at fs/6 (dBc)               -61.36  -57.71   -55.94  -54, stretch
+IM3 at fs/4 (dBc)               -69.47  -70.03   -77.09  -54, stretch
 ==============================  ======  =======  ======  ==========
 
 Both SNDR rows are met at every corner. The model ringing agrees with the
-transistors within 0.16 % at fs/6 everywhere and within 0.06 % at fs/4 at
-tt, but misses at fs/4 at ff_hot (0.384 %) and ss_cold (0.302 %). Run at
+transistors within 0.17 % at fs/6 everywhere and within 0.07 % at fs/4 at
+tt, but misses at fs/4 at ff_hot (0.372 %) and ss_cold (0.317 %). Run at
 15 MHz the transistors ring at fs/4 within 0.03 points of each other at
 every corner, so their spread at 30 MHz comes from settling in the
 switched resonator. The measured phase-end errors carry about a third of
 it, and the rest does not show in the OTA in its own network (design
 notes 8.1 and 8.2), so model_ring is open. The dynamic-range stretch rows
 are missed because idle tones below about -30 dBFS keep the SNDR from
-falling with the level, as the ideal loop also shows (40 to 41 dB). With
-the phase-end errors the fs/6 figure at ss_cold fell from 52.4 to 34.3 dB,
-and the level at which it is set was not examined.
+falling with the level, as the ideal loop also shows (40 to 41 dB). The
+figure moves by up to 24 dB between parameter sets of one corner (fs/6
+at tt read 53.7 dB before the feedback factors were measured between
+both sides of the break, and 30.2 dB after), because the SNDR at -40 to
+-20 dBFS does not fall steadily with the level (sndr_level.png). The
+level at which it is set was not examined further.
+
+Measuring the OTA loop gain between both sides of the break (design notes
+6.15) raised the feedback factors of the model from 0.06 to 0.22 to the
+0.21 to 0.32 of the table above, and moved the SNDR rows up by 0.7 to 1.0 dB
+and model_ring by -0.012 to +0.015 points.
 
 The planted bias fault (the VBP mirror drawn at the size of its
 reference) cuts the crossovers and slew rates by 2.4 to 3.6 times. It is
@@ -688,8 +743,9 @@ The clean-clone CI (``.ci/run``) runs ``make test``, which signs off
 signoff/venbpsd.toml and signoff/resonator.toml on the extracted resonator
 and OTA. Each CI makes 58 ring runs (6 corner runs, 40 mismatch samples
 and 3 runs for each of the two planted faults in venbpsd.toml, and 6 in
-resonator.toml), 6 mod runs, 2 settle runs, 3 start-up runs, 3 ota runs
-and 3 model runs. The sign-off starts the runs in the order of the rows of
+resonator.toml), 6 mod runs, 2 settle runs, 3 start-up runs, 3 ota runs,
+3 model runs, one logic run, one flow run and one logic run for the
+planted logic fault. The sign-off starts the runs in the order of the rows of
 the locked limits file, so the ring runs start first and the mod runs
 after them (design notes 6.9). The CPU time was cut in two steps, each
 measured as a pair of runs on this machine, one after the other.
@@ -856,20 +912,54 @@ Ringing error, fs/4 (%)         0.0576    0.0645    0.0334
 CPU time per ring run (s)       96.6      77.9      81.2
 ==============================  ========  ========  ========
 
+7.3 Control logic in the decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 20 kit cells of the control logic in the mod and start-up decks
+(design notes 9.1) each of their runs takes about twice its previous time.
+The clean-clone CI of commit 8031513 (``.ci/run``, empty HOME, 8 cores, no
+other jobs) took 19.7 minutes of wall time and 125.2 CPU minutes, against
+14.2 minutes and 88.6 CPU minutes at commit 379584c. The wall time of
+each run, from its deck to its last log, is given below. Every run is one
+thread, so with at most eight runs on eight cores the wall time stands for
+the CPU time. The flow run uses up to two threads and took 96 s of CPU.
+
+=========================  ====  ==============  =========  ========
+Bench                      Runs  Per run (s)     Total (s)  Time-out
+=========================  ====  ==============  =========  ========
+ring, venbpsd.toml         46    at most 39      1481       30 min
+ring, resonator.toml       6     at most 35      191        30 min
+ring, planted faults       6     at most 87      364        30 min
+mod                        6     587 to 668      3769       60 min
+settle                     2     211 to 256      467        30 min
+startup                    3     at most 208     587        30 min
+ota                        3     at most 13      36         30 min
+model                      3     140 to 151      436        30 min
+logic and its fault        2     1               2          30 min
+flow                       1     72              72         30 min
+=========================  ====  ==============  =========  ========
+
+The mod time-out was raised from 40 to 60 minutes, so that its longest
+run stays within a quarter of it. Every other run is within a quarter of
+its time-out.
+
 8. Open items
 -------------
 
 Every row that is not met and every part not yet built is listed in the
 pending file of the sign-off configurations. The open rows are the model
-ringing against the transistors (section 6.3), the booster loop margin,
-which the ota bench does not measure yet, and the logic and flow rows,
-because venbpsd_ctrl is not built. RANGE and RST_N drive the resonator's
-gates directly. The logic fault, the gain at the swing edge at ff, 85 C,
-1.7 V, the INT2 settling at both 85 C, 1.7 V crossings, the substrate tap
-rings around the arrays and the plots are also open. The dynamic-range
-stretch rows are printed and missed. Three faults are planted: one unit
-of the switched C1 half dropped from both the schematic and the layout,
-which the fs/4 ringing row catches, one switched C1 unit strapped to the
-wrong virtual ground in the layout, which LVS catches, and the VBP mirror
-of the bias drawn at the size of its reference, which the fs/4 ringing
-row catches and which also moves the model's SNDR rows.
+ringing against the transistors (section 6.3), with three attempts
+recorded, and the booster loop margin, which the ota bench does not
+measure yet. The gain at the swing edge at ff, 85 C, 1.7 V, the INT2
+settling at both 85 C, 1.7 V crossings and the substrate tap rings around
+the arrays are also open, and so are the capacitor ratios of the drawn
+core, the booster speed and the power margin (review R19 to R21). The
+dynamic-range stretch rows are printed and missed.
+
+Four faults are planted. One unit of the switched C1 half is dropped from
+both the schematic and the layout, which the fs/4 ringing row catches.
+One switched C1 unit is strapped to the wrong virtual ground in the
+layout, which LVS catches. The VBP mirror of the bias is drawn at the
+size of its reference, which the fs/4 ringing row catches and which also
+moves the model's SNDR rows. The hold counter of the control logic is
+loaded one too high, which the logic bench catches.

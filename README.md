@@ -32,39 +32,44 @@ A0 = B0 = 0.95, A1 = B1 = 0.47, A2 = C0 = 1 and C1 = 1 or 2.
 The modulator's rows are judged in `signoff/venbpsd.toml`. The resonator,
 with its C1 bank and both OTAs, and the OTA itself (also in the adder) run
 as drawn in Magic, from the merged capacitance extraction of `make pex`.
-The bias, clock generator, quantizer and gates stay schematic, with
-estimated wire loads. `signoff/resonator.toml` judges the drawn resonator's
-DRC, LVS and ringing row. The table below gives the worst value of every
-row over tt, ss_cold and ff_hot (and over 20 mismatch samples for the
-mismatch rows) from the clean-clone CI run of `signoff run`, and the
-model rows from `signoff sim` of the model bench with its phase-end
-errors. The venbpsd datasheet (sections 5 and 6) gives the per-corner
+The control logic runs as its synthesised sky130_fd_sc_hd cells,
+extracted from the kit's layout. The bias, clock generator, quantizer and
+gates stay schematic, with estimated wire loads. `signoff/resonator.toml`
+judges the drawn resonator's DRC, LVS and ringing row. The table below
+gives the worst value of every row over tt, ss_cold and ff_hot (and over
+20 mismatch samples for the mismatch rows) from the clean-clone CI run of
+commit 8031513. The venbpsd datasheet (section 5) gives the per-corner
 values and the runs that made them.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Notch error from fs/6, typical (mod) | at most 0.7 % | 0.48 % | tt | extracted |
+| Notch error from fs/6, typical and every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
 | Notch error from fs/4, typical (mod) | at most 0.7 % | 0.06 % | tt | extracted |
-| Notch error from fs/6, every corner (mod) | at most 0.7 % | 0.48 % | tt | extracted |
-| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.43 % | ff_hot | extracted |
-| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.11 dB | ff_hot | extracted |
-| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.10 dB | ss_cold, ff_hot | extracted |
+| Notch error from fs/4, every corner (mod) | at most 0.7 % | 0.44 % | ff_hot | extracted |
+| -6 dBFS tone near fs/6 against the ideal model | at most 1 dB | 0.07 dB | ss_cold | extracted |
+| -6 dBFS tone near fs/4 against the ideal model | at most 1 dB | 0.16 dB | ss_cold, ff_hot | extracted |
 | Resonator ringing error from fs/6 (ring) | at most 0.7 % | 0.49 % | tt | extracted |
 | Resonator ringing error from fs/4 (ring) | at most 0.7 % | 0.45 % | ff_hot | extracted |
 | Ringing error from fs/6, 20 mismatch samples | at most 0.7 % | 0.55 % | tt | extracted |
 | Ringing error from fs/4, 20 mismatch samples | at most 0.7 % | 0.14 % | tt | extracted |
 | Ringing error, drawn resonator (resonator.toml) | at most 0.7 % | 0.49 % | tt | extracted |
 | OTA DC gain over +-0.36 V per side (ota) | at least 60 dB | 74.1 dB | ss_cold | extracted |
-| Differential phase margin, worst network (ota) | at least 55 deg | 66.7 deg | ss_cold | extracted |
+| Differential phase margin, worst network (ota) | at least 55 deg | 63.1 deg | ss_cold | extracted |
 | Common-mode loop phase margin (ota) | at least 45 deg | 65.2 deg | tt | extracted |
+| Booster loop phase margin (ota) | at least 45 deg | not measured (open) | | |
 | Integrator settling, largest transfers (settle) | at most 0.5 % | 0.22 % | ss_cold, fs/4 | extracted |
-| Power, supply and references (mod) | at most 9 mW | 8.88 mW | tt | extracted |
+| Power, supply and references (mod) | at most 9 mW | 8.89 mW | tt | extracted |
 | Start-up to OTA common mode within 20 mV | at most 64 cycles | 39 cycles | ss_cold | extracted |
-| SNDR in 200 kHz at -6 dBFS, fs/6 (model) | at least 46 dB | 50.98 dB | tt | model |
-| SNDR in 200 kHz at -6 dBFS, fs/4 (model) | at least 46 dB | 50.19 dB | ff_hot | model |
-| Model ringing against the transistors (model) | at most 0.3 % | 0.38 % (missed) | ff_hot, fs/4 | model, extracted |
-| Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 30.33 dB (missed) | ff_hot, fs/4 | model |
-| Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -55.79 dBc | ss_cold, fs/6 | model |
+| SNDR in 200 kHz at -6 dBFS, fs/6 (model) | at least 46 dB | 51.72 dB | tt | model |
+| SNDR in 200 kHz at -6 dBFS, fs/4 (model) | at least 46 dB | 51.11 dB | ff_hot | model |
+| Model ringing against the transistors (model) | at most 0.3 % | 0.37 % (missed, open) | ff_hot, fs/4 | model, extracted |
+| Dynamic range in 200 kHz, stretch (model) | at least 54 dB | 27.37 dB (missed) | ss_cold, fs/6 | model |
+| Two-tone IM3 at -12 dBFS, stretch (model) | at most -54 dBc | -55.94 dBc | ff_hot, fs/6 | model |
+| Self-checking bench around the model (logic) | no failure | 0 | | RTL and model |
+| Outputs unknown after reset (logic) | none | 0 | | RTL |
+| Setup slack, slow and fast corners (flow) | at least 0 ns | 4.127 ns | slow | routed block |
+| Hold slack, slow and fast corners (flow) | at least 0 ns | 0.285 ns | fast | routed block |
+| Routing DRC, antenna and unrouted-net violations (flow) | none | 0 | | routed block |
 
 The 20-sample rows are samples 1 to 20 of the CI run. `make mismatch`,
 run before the ring record was cut, reaches 0.551 % (fs/6) and 0.135 %
@@ -78,9 +83,20 @@ schematic bias, clock generator and quantizer), and are compared with the
 transistors on the resonator's ringing. At fs/4 the transistors' ringing
 moves across the corners through settling in the switched resonator,
 which the model follows only in part, so the model ringing row is open
-(datasheet section 6). The logic and flow
-rows have no bench yet. Rows not yet met, and parts not yet built, are
+(datasheet section 6.3). The control logic is checked as RTL in Icarus
+around the model and taken through the stock OpenROAD flow on sky130hd
+(datasheet section 5.6). Rows not yet met, and parts not yet built, are
 listed in `signoff/pending`.
+
+The plots below are made by `make plots` from runs at tt: the output
+spectrum of the transistor modulator beside the model's, the model's SNDR
+against input level, the OTA loop gain and the ringing of x1.
+
+![Output spectrum](doc/spectrum.png)
+![SNDR against input level](doc/sndr_level.png)
+![OTA loop gain](doc/ota_loop.png)
+![Ringing of x1](doc/ringing.png)
+![Drawn resonator](doc/resonator_layout.png)
 
 ## Commands
 
