@@ -657,8 +657,10 @@ that showed them.
    resonator as a whole. Three attempts are recorded: the single pole
    from the AC crossover (0.61 %), the measured phase-end error
    (0.384 %, kept) and the phase-end error with the CMFB phases
-   switching (no change). model_ring stays open at 0.384 % until the
-   booster redesign.
+   switching (no change). With the feedback factors measured between
+   both sides of the break (note 6.15) it reads 0.372 % at ff_hot and
+   0.317 % at ss_cold (clean-clone CI of commit 8031513), and it stays
+   open until the booster redesign.
 
 9. Logic
 --------
