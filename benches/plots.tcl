@@ -199,7 +199,7 @@ write_plot $doc ota_loop [svg::chart \
     "OTA differential loop gain, network $worst ([lindex $network_names $worst])" \
     "ota bench at tt, extracted OTA, double injection, the network with the lowest phase margin at tt" \
     [list [dict create \
-              x_label "" y_label "Gain (dB)" x_log 1 x_range {1e3 2e10} y_range {-60 60} \
+              x_label "" y_label "Gain (dB)" x_log 1 x_range {1e3 2e10} y_range {-60 100} \
               traces [list [dict create label "" x $frequency y $gain_db]] \
               marks [list {y 0.0 ""} $mark]] \
           [dict create \

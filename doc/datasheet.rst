@@ -302,7 +302,11 @@ Integrator settling, worst (%)               0.22             0.5
 Power (mW)                           8.88                     9
 ===================================  ======  =======  ======  ========
 
-Over samples 1 to 20 of the CI run at tt the ringing error reaches
+The output spectrum of both ranges at tt is plotted in spectrum.png,
+beside the spectrum of the model with the tt block figures fed the same
+input, and the sampled ringing of x1 with its fitted sinusoid in
+ringing.png (``make plots``). Over samples 1 to 20 of the CI run at tt
+the ringing error reaches
 0.55 % (fs/6) and 0.14 % (fs/4). Section 5.4 gives the 200 samples of
 ``make mismatch``, run before the ring record was cut to 26 cycles after
 the kick. On the schematic, before the VBP branch and the
@@ -336,7 +340,11 @@ Common-mode phase margin (deg)       65.2    68.3     68.3    45
 In ``make step`` (OTA2 in hold at ff_hot, 10 fF stepping 1 V into each
 virtual ground, schematic) the output overshoots the step by 4.3 %, inside
 the 5 % review target. The loop gain and phase of the network with the
-lowest margin at tt are plotted in ota_loop.png (``make plots``).
+lowest margin at tt are plotted in ota_loop.png (``make plots``). Below
+about 100 kHz the phase falls towards -180 degrees, because the couplings
+of the drawn OTA from each input to its in-phase output give the open-loop
+OTA a right-half-plane pole near 23 kHz, which the closed loop does not
+have (design notes 6.15).
 
 5.3 Start-up and common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -714,7 +722,8 @@ falling with the level, as the ideal loop also shows (40 to 41 dB). The
 figure moves by up to 24 dB between parameter sets of one corner (fs/6
 at tt read 53.7 dB before the feedback factors were measured between
 both sides of the break, and 30.2 dB after), because the SNDR at -40 to
--20 dBFS does not fall steadily with the level (sndr_level.png). The
+-20 dBFS does not fall steadily with the level (sndr_level.png, ``make
+plots``, model at tt, -60 to 0 dBFS in 3 dB steps). The
 level at which it is set was not examined further.
 
 Measuring the OTA loop gain between both sides of the break (design notes

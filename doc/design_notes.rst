@@ -489,7 +489,8 @@ that showed them.
    encirclement of -1, is stable, and near the crossover the phase
    behaves as in an ordinary dominant-pole loop. The 0.4 fF sits in
    parallel with 530 fF of integrating capacitance. With the differential
-   ratios the worst phase margin moved from 69.7 to 66.4 degrees at tt,
+   ratios the worst phase margin moved from 69.7 to 66.4 degrees at tt
+   (the adder in its hold network during the gap),
    from 66.7 to 63.1 degrees at ss_cold and to 70.4 degrees at ff_hot
    (``signoff sim signoff/venbpsd.toml ota``, extracted OTA), and the
    4.3 % overshoot of ``make step`` fits a margin near 65 degrees.
