@@ -107,10 +107,11 @@ make test    # measurement tests, the drawn core, signoff run on every configura
 
 `make sim` and `make test` build the netlists from the xschem schematics,
 draw the resonator and OTA with `make layout` and extract them with
-`make pex` first. `make sim` runs the two ranges side by side and prints
-the wall time of the two runs. On a fresh clone with an empty HOME, on 8
-cores with no other jobs, the runs took 347 s and the whole `make sim`
-360 s. The project needs these tools on PATH: ngspice 45,
+`make pex` first, and `make sim` also synthesises the control logic with
+`make logic`. `make sim` runs the two ranges side by side and prints the
+wall time of the two runs. On a fresh clone with an empty HOME, on 8 cores
+with `make plots` running beside it, the runs took 615 s and the whole
+`make sim` 632 s. The project needs these tools on PATH: ngspice 45,
 xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh 8.6 with tcllib, GNU make and
 `signoff`, the project's sign-off command. The last line of
