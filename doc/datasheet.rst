@@ -495,8 +495,9 @@ OpenROAD flow on sky130hd with a 33.33 ns clock, the slow (ss, -40 C,
 0.3 ns and a 5 % early and late derate, and times the final database one
 corner at a time. The die is 45 x 45 um and holds 34 cells, 20 from
 synthesis and 14 added by the flow (input and output buffers, hold delay
-cells and clock buffers), in 453 um2. The results from ``signoff sim
-signoff/venbpsd.toml logic flow`` (RTL and routed block) are given below.
+cells and clock buffers), in 453 um2. The results from the clean-clone CI of commit 8031513 (RTL
+and routed block) are given below. The slack at each corner is from the
+flow bench's own timing reports of that run.
 
 ===================================  =========  =========  ========
 Row (unit)                           Slow       Fast       Limit

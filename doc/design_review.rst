@@ -134,7 +134,7 @@ core and of the model and logic plan.
      - minor
      - Counted. Circuit faults aim at ring and ota rows.
      - Per-bench CPU times from the CI log.
-     - A clean-clone CI run on 8 cores took 14.4 minutes of wall time and 91.3 CPU minutes (commit 1fe5825), with 75 bench runs and the planted faults, against 20.3 and 114 at commit bb1c1e8. The datasheet's CI section gives the CPU time per bench before and after each step of cuts, measured run by run, because signoff reports time per check, not per bench.
+     - A clean-clone CI run on 8 cores took 19.7 minutes of wall time and 125.2 CPU minutes (commit 8031513) with the control logic's kit cells in the mod and start-up decks, against 14.2 and 88.6 before them (commit 379584c) and 20.3 and 114 at commit bb1c1e8. Every run is within a quarter of its time-out, with the mod time-out at 60 minutes. The datasheet's CI section gives the CPU time per bench before and after each step of cuts, measured run by run, because signoff reports time per check, not per bench.
    * - R12
      - At ss_cold the OTA kept 60 dB only over about +-0.26 V per side
        (51.6 dB at 0.70 V differential), while a -6 dBFS tone at fs/6 takes
