@@ -5,6 +5,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl model_run.tcl]
+
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable rtl  [file join $root rtl venbpsd_ctrl.sv]
@@ -17,15 +19,9 @@ namespace eval logic {
     variable clipping {+swing=0.421 +k=0.421}
 }
 
-proc logic::require_tool {name} {
-    if {[auto_execok $name] eq ""} {
-        error "$name is not on PATH"
-    }
-}
-
 # iverilog is expected to be silent, so any message fails the build
 proc logic::compile {workdir top sources} {
-    require_tool iverilog
+    model::require_tool iverilog
     file mkdir $workdir
     set image [file join $workdir $top.vvp]
     file delete $image
@@ -39,19 +35,6 @@ proc logic::compile {workdir top sources} {
         error "iverilog wrote no $image"
     }
     return $image
-}
-
-# vvp exits 1 on $fatal. A FATAL, ERROR or WARNING line fails as well,
-# because vvp reads a garbled number plusarg as zero with only a warning.
-proc logic::simulate {image plusargs} {
-    require_tool vvp
-    if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
-        error "vvp failed: $output"
-    }
-    if {[regexp -line {^(FATAL|ERROR|WARNING)\M.*$} $output line]} {
-        error "vvp reported: $line"
-    }
-    return $output
 }
 
 # The captures of the one line that matches pattern, as decimal numbers
@@ -110,7 +93,7 @@ proc logic::loop_bench {workdir {plusargs {}}} {
     set image [compile $workdir venbpsd_ctrl_tb \
                    [list [file join $root benches venbpsd_ctrl_tb.sv] \
                         [file join $root model venbpsd_model.sv] $rtl]]
-    set output [simulate $image [concat $clipping $plusargs]]
+    set output [model::run $image [concat $clipping $plusargs]]
     return [list [loop_failures $output] $output]
 }
 
@@ -119,7 +102,7 @@ proc logic::reset_test {workdir} {
     variable rtl
     set image [compile $workdir venbpsd_ctrl_reset_tb \
                    [list [file join $root benches venbpsd_ctrl_reset_tb.sv] $rtl]]
-    set output [simulate $image {}]
+    set output [model::run $image {}]
     return [list [unknown_outputs $output] $output]
 }
 

@@ -66,8 +66,8 @@ test logic_bad_runs {
     set image [logic::compile [file join $work logic] venbpsd_ctrl_tb \
                    [list [file join $root benches venbpsd_ctrl_tb.sv] \
                         [file join $root model venbpsd_model.sv] $logic::rtl]]
-    expect_error "no clipping" {logic::simulate $image {}} "vvp failed*clipping*"
-    expect_error "garbled swing" {logic::simulate $image {+swing=abc +k=0.421}} "vvp reported: WARNING*"
+    expect_error "no clipping" {model::run $image {}} "vvp failed*clipping*"
+    expect_error "garbled swing" {model::run $image {+swing=abc +k=0.421}} "vvp reported: WARNING*"
 }
 
 # The script prints both figures, and neither when the tools are missing
