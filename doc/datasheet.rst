@@ -126,20 +126,20 @@ Every capacitor is a separate sky130_fd_pr__cap_mim_m3_1 of 5 x 5 um (53 fF
 at tt). The states are scaled by k = 0.421. The unit counts per side are
 given below.
 
-===================  =====  ========================================
-Branch               Units  Coefficient
-===================  =====  ========================================
+===================  =========  ========================================
+Branch               Units      Coefficient
+===================  =========  ========================================
 INT1 Ci1             10
-INT1 A0/B0 shared    4      0.4 / k = 0.950
-INT1 C1 fixed        10     C1 = 1
-INT1 C1 switched     10     C1 = 2 with RANGE high
+INT1 A0/B0 shared    4          0.4 / k = 0.950
+INT1 C1 fixed        10         C1 = 1
+INT1 C1 switched     10         C1 = 2 with RANGE high
 INT2 Ci2             10
-INT2 C0              10     1
-INT2 A1/B1 shared    2      0.2 / k = 0.475
-Adder Cf, u, x1      10, 3, 7  A2 = 0.3 / (0.7 k) = 1.02
-OTA CMFB sense       2      per output
-OTA CMFB refresh     2      per output
-===================  =====  ========================================
+INT2 C0              10         1
+INT2 A1/B1 shared    2          0.2 / k = 0.475
+Adder Cf, u, x1      10, 3, 7   A2 = 0.3 / (0.7 k) = 1.02
+OTA CMFB sense       2          per output
+OTA CMFB refresh     2          per output
+===================  =========  ========================================
 
 4. Blocks
 ---------
@@ -249,6 +249,7 @@ extracted resonator and OTA with the other cells schematic (ext), the
 real-number model with parameters from extracted and schematic block
 runs (model), or the RTL and the routed logic block (logic). Rows marked
 stretch gate nothing, and rows marked open stand in the pending list.
+The booster margin is not measured yet (--).
 
 =====================================  ==========  ======  =======  ======  ======
 Row (unit)                             Limit       tt      ss_cold  ff_hot  Source
@@ -266,7 +267,7 @@ startup (cycles)                       <= 64       30      39       24      ext
 ota_gain (dB)                          >= 60       75.6    74.1     76.5    ext
 ota_pm (deg)                           >= 55       66.4    63.1     70.4    ext
 cmfb_pm (deg)                          >= 45       65.2    68.3     68.3    ext
-booster_pm (deg), open                 >= 45       not measured             ext
+booster_pm (deg), open                 >= 45       --      --       --      ext
 settle (%)                             <= 0.5              0.22             ext
 model_ring (%), open                   <= 0.3      0.17    0.32     0.37    model
 sndr_fs6 (dB)                          >= 46       51.72   52.80    52.91   model
@@ -495,9 +496,9 @@ OpenROAD flow on sky130hd with a 33.33 ns clock, the slow (ss, -40 C,
 0.3 ns and a 5 % early and late derate, and times the final database one
 corner at a time. The die is 45 x 45 um and holds 34 cells, 20 from
 synthesis and 14 added by the flow (input and output buffers, hold delay
-cells and clock buffers), in 453 um2. The results from the clean-clone CI of commit 8031513 (RTL
-and routed block) are given below. The slack at each corner is from the
-flow bench's own timing reports of that run.
+cells and clock buffers), in 453 um2. The results from the clean-clone CI
+of commit 8031513 (RTL and routed block) are given below. The slack at
+each corner is from the flow bench's own timing reports of that run.
 
 ===================================  =========  =========  ========
 Row (unit)                           Slow       Fast       Limit
@@ -520,7 +521,7 @@ through Magic DRC.
 The planted logic fault loads the hold counter with four in place of
 three. The two-bit counter wraps to zero, so the integrators are held for
 one period instead of four, and the loop testbench reports 142 failed
-checks.
+checks (``signoff sim`` of the logic bench on a patched copy).
 
 5.7 Power per block
 ~~~~~~~~~~~~~~~~~~~
@@ -841,19 +842,19 @@ bb1c1e8 and then the new ones, on copies of the run folders of that
 commit's CI (user and system time of ngspice). The model bench was run
 with ``signoff sim --corner tt -j 1``, old and new side by side.
 
-=======  ======================  ==========  =========  =========  =========
-Bench    Runs measured           Runs per    Per run    Per run    Total (s)
-                                 CI, before  before     after      before,
-                                 and after   (s)        (s)        after
-=======  ======================  ==========  =========  =========  =========
-ring     tt (2), ss_cold, ff_hot 55, 58      44.3       29.2       2437, 1694
-mod      tt, ss_cold             6, 6        328.5      311.3      1971, 1868
-settle   ss_cold                 2, 2        307.7      247.4      615, 495
-startup  tt                      3, 3        149.0      83.4       447, 250
-ota      none, unchanged         3, 3        15.7       15.7       47, 47
-model    tt                      6, 3        184.9      140.5      1109, 422
-All                              75, 75                            6626, 4776
-=======  ======================  ==========  =========  =========  =========
+=======  =======================  ==========  =========  =========  =========
+Bench    Runs measured            Runs per    Per run    Per run    Total (s)
+                                  CI, before  before     after      before,
+                                  and after   (s)        (s)        after
+=======  =======================  ==========  =========  =========  =========
+ring     tt (2), ss_cold, ff_hot  55, 58      44.3       29.2       2437, 1694
+mod      tt, ss_cold              6, 6        328.5      311.3      1971, 1868
+settle   ss_cold                  2, 2        307.7      247.4      615, 495
+startup  tt                       3, 3        149.0      83.4       447, 250
+ota      none, unchanged          3, 3        15.7       15.7       47, 47
+model    tt                       6, 3        184.9      140.5      1109, 422
+All                               75, 75                            6626, 4776
+=======  =======================  ==========  =========  =========  =========
 
 The second step leaves 72 % of the CPU time of the first, and the two
 together leave 49 % of the time at commit 6d00e15 (0.682 times 0.721).
