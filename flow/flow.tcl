@@ -175,7 +175,9 @@ foreach {corner lib} $corner_libs {
             }
             set $name $count
         }
-        regexp -line {^die_um (\S+ \S+)$} $text -> die
+        if {![regexp -line {^die_um (\S+ \S+)$} $text -> die]} {
+            fail "no die size in $corner_log"
+        }
         set route_checks 0
     }
 }
