@@ -229,8 +229,8 @@ changes.
 5. Results
 ----------
 
-The figures in sections 5.1 to 5.3 and 5.6 are from the clean-clone CI of
-commit 8031513, which runs each bench of signoff/venbpsd.toml at tt,
+The figures in the table below and in sections 5.1 to 5.3 and 5.6 are
+from the clean-clone CI of commit 8031513, which runs each bench of signoff/venbpsd.toml at tt,
 ss_cold and ff_hot as ``signoff run`` judges it. The resonator and the OTA
 (in the adder too) run as drawn, from the merged capacitance extraction of
 ``make pex``. The cells of the control logic run from the kit's layout,
