@@ -79,9 +79,12 @@ DOUT       output     quantizer output, high for a positive decision,
 2.2 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure of section 5 holds over the conditions below. The sign-off
-corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V) and ff_hot (ff,
-85 C, 1.9 V), and the crossings of section 5.4 cover the other ends.
+Every figure of section 5 holds at the sign-off corners, tt (27 C, 1.8 V),
+ss_cold (ss, -40 C, 1.7 V) and ff_hot (ff, 85 C, 1.9 V), or at the
+condition that its table gives. At 85 C and 1.7 V the OTA gain at the
+edge of the swing and the INT2 settling are worse, as given in section 5.4,
+and power at 1.9 V is higher, as given in section 5.7. The operating
+conditions are given below.
 
 =========================  ===================  ======================
 Condition                  Range                Note
